@@ -1,0 +1,157 @@
+Design review
+=============
+
+The plan of the first integrator was reviewed before any design work, from the
+requirements and the plan alone. The table keeps each fault that could be shown
+with its failing case, the fix, and the test or run that covers it. Where that
+test comes with a later part, the row says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The C_C reset sample was missing from the noise budget. At C_C = 1 pF,
+       125 C and cap bcs it adds about 55 uVrms, and the total reaches about
+       80 uVrms against the 60 uVrms row.
+     - high
+     - Budget lines for the C_C reset sample and for the summing node released
+       from vcm. First cut moves to Cs = 31 Cu = Ci = 4 pF and C_C = 5 pF a side,
+       sized to 50 uVrms at the worst point.
+     - Not built yet. The noise budget with its unit tests and the trnoise
+       cross-check come with the noise budget, the noise row with the noise
+       bench (both on signoff/pending).
+   * - R2
+     - The paper's resistive CMFB holds the output common mode at the core trip
+       point, 80 to 106 mV below vcm over the nine points.
+     - high
+     - The ringamp cell senses the output common mode with R_S into node cm
+       and feeds it through R_F into the summing nodes, which the integrator
+       holds at vcm. The common-mode error is thus referred to vcm and corrects
+       the charge on Ci in every amplify phase.
+     - The ringamp sizing runs report the reset point at every corner
+       (ringamp sizing notes). The cm_error row comes with the clocked bench
+       and is pending.
+   * - R3
+     - The kT/C check compared the two-phase, two-half budget line with .noise
+       of one phase, a 3 dB miss that the planted fault would have matched.
+     - high
+     - The kT/C line compares the per-phase differential 2 kT/Cs with .noise of
+       the differential sampling network within 0.5 dB. The phase count has its
+       own line.
+     - Not built yet. Comes with the noise budget and the ktc_factor fault
+       (pending).
+   * - R4
+     - Behind C_C the differential loop gain is zero at DC, a 1 MOhm CMFB
+       resistor costs 12 dB at ss, -40 C, and ngspice exits 0 from a wrong
+       operating point.
+     - high
+     - The loop-gain bench holds the rest point with a large inductor from core
+       output to core input and probes at the core output. The CMFB resistors
+       are sized against the rest output resistance of stage 3. Static benches
+       check their operating point.
+     - R_S sizing in the ringamp sizing notes. The dc_gain row and the bench
+       test with a planted wrong operating point come with the loop-gain bench
+       (pending).
+   * - R5
+     - The first block equation paired u[n-1] with v[n-1], which the phases
+       cannot realise. The STF peaks to 2.24 and the largest amplify step
+       reaches 0.31 V.
+     - medium
+     - The block equations use the realisable instants, and the model settles
+       k1, k5 and the u sampling instant from the swings.
+     - Not built yet. The behavioural model and its sympy derivation are
+       pending.
+   * - R6
+     - A 5 kOhm R_OS leaves stage 3 in moderate inversion, and the loop rings
+       with a 0.7 V limit cycle and draws over 800 uA.
+     - high
+     - R_OS is set from the stage 3 thresholds (near 25 kOhm), stage 3 rests in
+       weak inversion, and a sizing is accepted only when a transient of the
+       amplify network settles from rest at every point, with ff, 125 C and
+       ss, -40 C as the bounding points.
+     - The ringamp sizing runs at eleven points (ringamp sizing notes). The
+       settling and current rows come with the step and clocked benches
+       (pending).
+   * - R7
+     - The lv models are valid only to 10 um a finger, and a 32 um single finger
+       reads 1.27 mA where eight fingers read 0.78 mA, with no warning.
+     - high
+     - Fingers of at most 5 um. The finger count is derived in one function
+       that refuses any size outside the model range, and schematic and layout
+       both call it.
+     - tests/test_devices.py (a finger just past 10 um is refused) and LVS of
+       the ringamp cell and the primitive test cells.
+   * - R8
+     - 270 offset samples of a 576-device netlist would take 51 to 90 minutes
+       on 2 cores.
+     - high
+     - The offset row runs 30 samples at tt, 27 C. Each bench gets a time-point
+       budget and its measured seconds a run.
+     - The CI run time in the README's development notes. The bench budgets
+       come with each bench.
+
+Second review
+-------------
+
+These cases came from a reading of the plan and the specification. Each case
+that held for the plan is listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A CMFB that acts only in reset sets the core level but not the common-mode
+       charge on Ci. With 4 fC of common-mode injection per clock into
+       Ci = 4 pF the output common mode walks 1 mV per clock, so a clocked
+       bench of ten clocks passes while the integrator drifts to a rail.
+     - high
+     - The plan's reset-only option is dropped. The ringamp CMFB stays connected
+       in the amplify phase and moves charge into the summing nodes every
+       cycle. The clocked bench must run to steady state with a stated input
+       common-mode offset.
+     - The cm_error row and its clocked bench are pending, with this rule in
+       the pending reason.
+   * - S2
+     - The load on voutp and voutn was not defined, so the settling row could
+       pass on an unloaded output and fail once the second integrator samples it.
+     - medium
+     - Every sizing run and bench carries the second integrator's sampling
+       capacitor on each output (1 pF a side until the second integrator is
+       sized).
+     - The ringamp sizing transient carries the load. The step and clocked
+       benches are pending, with this rule in the pending reason.
+   * - S3
+     - Resistor corners in step with the MOS corners hide both extremes of the
+       dead zone. ss with res bcs at -40 C has about 20% less R_OS drop than
+       the tested ss point.
+     - high
+     - The sizing runs add ss with res bcs at -40 C and ff with res wcs at
+       125 C.
+     - The ringamp sizing runs at those two crossed points (ringamp sizing
+       notes). Project runs of the step and clocked benches on the extracted
+       netlist at those points come with those benches (pending).
+   * - S4
+     - DAC1 drive was described both as externally gated and as valid before
+       the amplify phase, so a reading with ungated levels shorts vrefp and
+       vrefn to vcm through the 62 units.
+     - medium
+     - One encoding: dp[i] and dn[i] are ungated levels, 1 selects vrefp and 0
+       selects vrefn, stable through the amplify phase. The block gates them
+       with phi1 and selects vcm in phi2.
+     - Not built yet. The rule is in the pending reason of the first
+       integrator's sizing row.

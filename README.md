@@ -1,0 +1,41 @@
+# dufringsizer
+
+dufringsizer sizes low-noise switched-capacitor delta-sigma loops built on ring amplifiers and proves each sized block on IHP SG13G2 at 1.2 V. The first product is the first integrator of a third-order noise-coupled feed-forward modulator with a passive-adder QNS SAR quantizer (Pan and San, A Noise Coupled ΔΣ AD Modulator Using Passive Adder Embedded Noise Shaping SAR Quantizer, §2 and §3).
+
+The first cell through layout and sign-off is the pseudo-differential ring amplifier `ringamp`: two three-inverter cores with R_OS between the stage 2 drains, an offset capacitor C_C at each core input, and a resistive common-mode feedback that feeds the output common mode into the summing nodes, so it is referred to vcm. Its sizes are hand sizes for now, kept in design/integrator1.toml, which the schematic, the netlist and the layout all read.
+
+## Getting started
+
+Two commands on a fresh machine. Each installs its Python packages into a local virtual environment (.venv).
+
+| Command | What it does |
+|---|---|
+| `make` | builds every netlist and layout from source and runs `signoff run signoff/integrator1.toml` |
+| `make test` | runs the tests (pytest) |
+
+The project needs these tools on the machine: ngspice, KLayout, Magic, Netgen, xschem, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`. `signoff` runs the kit's DRC and LVS, extracts parasitics, runs the project's benches on the extracted netlists at the corners and holds each figure against the specification table. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on signoff/pending.
+
+The Makefile sets `PDK=ihp-sg13g2`, because `$PDK` defaults to another kit on these machines.
+
+## Repository
+
+| Folder | Holds |
+|---|---|
+| dufringsizer/ | the Python package (device rules, design file loader, schematic writer) |
+| dufringsizer/layout/ | klayout.db device primitives, their test cells and the cell layout scripts |
+| xschem/ | schematics and symbols |
+| design/ | the design file with every size and value |
+| benches/ | sizing runs now, sign-off benches later |
+| signoff/ | the sign-off configuration, the locked specification and the pending list |
+| doc/ | design review table and design notes |
+| tests/ | pytest, with tests/cases for the project's own inputs, tests/fixtures for files from elsewhere and tests/faults for planted patches |
+
+## Specification and pending items
+
+The specification is locked in signoff/integrator1.limits.toml, which signoff/integrator1.toml includes. signoff/pending lists every row, cell and fault of the requirements that is not met yet, and CI prints it. A release is cut only when it is empty.
+
+## Development notes
+
+- ngspice runs use one thread each (`OMP_NUM_THREADS=1`), one run folder per worker and fixed seeds.
+- Every transistor is drawn with fingers of at most 5 um. dufringsizer.devices derives the finger count and refuses any size outside the lv model range, and both schematic and layout call it.
+- CI (.ci/run) installs the virtual environment, builds every view, runs `make test`, then runs `signoff run signoff/integrator1.toml` whole and fails unless the verdict is PASS or OPEN.
