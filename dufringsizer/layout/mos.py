@@ -90,6 +90,12 @@ def mos(cell, kind, w, l, origin=(0.0, 0.0), gate="top"):
         strip_bottom, strip_top = strip_bottom - grow, strip_top + grow
     half, strap = dbu(STRIP_UM) // 2, dbu(STRAP_UM)
 
+    # A one-contact strip on a narrow finger falls under M1.d, so it is lengthened.
+    least = -(-int(round(rule("M1.d") / DBU_UM ** 2)) // (2 * half))
+    if least > strip_top - strip_bottom:
+        grow = snap_up(-(-(least - (strip_top - strip_bottom)) // 2))
+        strip_bottom, strip_top = strip_bottom - grow, strip_top + grow
+
     # GATE BARS
     gate_bottom, gate_top = -rd("Gat.c"), finger + rd("Gat.c")
     bars = []

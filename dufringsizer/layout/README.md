@@ -89,3 +89,47 @@ In prim_taps, VSS is labelled only on the stack's TopMetal1, so LVS finds the nM
 - Gate "both" needs two Metal2 rows on the source and drain strips, so the strips grow past Activ on narrow fingers and the gate bars move out with them.
 - Magic puts each rppd body's capacitance on a node of its own (Rfloat in the extracted netlist), not on the resistor's ends.
 - cap_cmim draws no slits. The kit asks for slits in plates wider than 30 um (Slt.c), and only the 20 x 20 um cell has been through DRC.
+
+## Ring amplifier layout
+
+`python -m dufringsizer.layout.ringamp --design design/integrator1.toml --out build/gds/ringamp.gds` draws the pseudo-differential ring amplifier from the [ringamp] section of the design file. The p half is drawn once in the subcell `ringamp_half` and placed again in the top cell `ringamp` mirrored about x = 0. The top cell holds what the halves share: the two stage 1 rings, the supply straps, the phir and cm links, the ring around the capacitors and the port labels. Every position follows from the bounding boxes of the primitives, which the script first draws at the origin of a scratch cell, so a new size set needs no edit.
+
+The two C_C plates sit side by side at the bottom. Above them a band holds the transistor core at the centre and one resistor ring per half at each side, with r_os, r_s and r_f side by side from the core outwards. The core has three rows:
+
+- the pMOS row, gate contacts on top, with sources tied down to their rings and the vdd strap under the rings
+- a channel of Metal3 tracks, one row each for ap, bp, cpp, cnp and outp, with a spare row between ap and bp
+- the nMOS row, gate contacts at the bottom facing the channel, with sources tied up to their rings and the vss strap over them
+
+mp1 of both halves shares one ntap ring and mn1 of both halves one ptap ring at the centre. mp2 and mp3 sit in an ntap ring, and mn_reset, mn2 and mn3 in a ptap ring, one of each per half. Every transistor has a drain lane on its outer side, where the drain bar is carried out on Metal2. pMOS gates and drains rise to the tracks on Metal2, nMOS gates and drains drop to them on Metal4, so the two rows never share a layer in the channel. Resistor ends bound for the channel climb on Metal2 with no Metal3 at the head, because a track may cross a chain at the height of a head.
+
+The top plate (ap) leaves through a TopMetal1 tab over the Metal5 margin to a stack down to Metal4, and the column climbs in the well gap beside the stage 1 ring, away from the drains of mp1. mn_reset has its gate on top, so phir runs on Metal3 above the vss strap, away from ap. The inp end of r_f reaches the bottom plate on Metal5. cm joins the cm ends of r_s and r_f of both halves on Metal3 below the band. The capacitor ring is as wide as the band and reaches vss through Metal1 blocks up to the resistor rings.
+
+| Port | Metal | Place |
+|---|---|---|
+| inp, inn | Metal5 | drop from r_f onto the bottom plate |
+| outp, outn | Metal3 | outp track at the r_s end |
+| phir | Metal3 | link above the vss strap, at x = 0 |
+| vdd | Metal1 | strap under the pMOS rings |
+| vss | Metal1 | strap over the nMOS rings |
+
+A one-segment chain has both ends in one column. The end whose column would pass the other head steps aside by one track pitch before it climbs. Vias of one net that fall closer than a pitch on a track share one via box.
+
+### Results
+
+With the sizes in design/integrator1.toml, the build prints a bounding box of 126.44 x 117.88 um (14905 um2, `ringamp.area_um2` in signoff) and takes 0.08 s in Python, 0.3 s with the interpreter's start. `signoff run signoff/integrator1.toml --only drc,lvs,pex` reported for ringamp:
+
+| Check | Result |
+|---|---|
+| drc | no violation |
+| lvs | 98 devices and 7 ports match |
+| pex | 627.4 fF and 0 resistors of wiring |
+
+Of the 627.4 fF, 476.6 fF touches the unnamed inner nodes of the resistor chains. On ap the largest couplings in that netlist were 8.3 fF to vss, 4.9 fF to inp (in parallel with C_C), 2.9 fF to an across the gap between the top plates, 1.2 fF to bp (mostly the gate poly beside the drain strips of mp1 and mn1), 0.49 fF to outp and 0.03 fF to phir.
+
+Three further size sets, run through `signoff run --only drc,lvs,pex` with a scratch configuration under build/ that pointed at their layouts and netlists, passed drc and lvs. Between them they had one-segment and odd chains, 1 to 10 fingers, and plates of 20 x 20, 75 x 75 and 40 x 90 um.
+
+### Ring amplifier limits
+
+- A finger under 0.64 um holds one contact, and with the gate on one side `mos` draws its drain strip as 0.21 x 0.39 um (0.082 um2) of Metal1, under M1.d. tests/cases/ringamp_narrow.toml (mn_reset 0.635/0.13) shows it, and its test is marked xfail.
+- The plates draw no slits. The kit deck checks only that no slit lies on MIM, and a 75 x 75 um plate passed drc.
+- The cell is not density filled, and antenna rules are not run.
