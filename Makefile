@@ -8,7 +8,7 @@ export OMP_NUM_THREADS := 1
 CONFIG := signoff/integrator1.toml
 PRIMITIVES := prim_nmos prim_pmos prim_taps prim_rppd prim_cmim
 
-.PHONY: all venv netlist layout build signoff test clean
+.PHONY: all venv schematic netlist layout build signoff sizing test clean
 
 all: build signoff
 
@@ -22,8 +22,11 @@ $(VENV)/.stamp: pyproject.toml
 	touch $@
 
 # VIEWS
+schematic: venv
+	$(PYTHON) -m dufringsizer.schematic
+
 netlist: venv
-	$(PYTHON) -m dufringsizer.schematic --netlist build/netlist
+	$(PYTHON) -m dufringsizer.schematic --check --netlist
 
 layout: venv
 	$(PYTHON) -m dufringsizer.layout.testcells build
@@ -34,6 +37,10 @@ build: netlist layout
 # CHECKS
 signoff: build
 	signoff run $(CONFIG)
+
+# DESIGN
+sizing: venv
+	$(PYTHON) -m dufringsizer.ringamp
 
 test: venv
 	$(PYTHON) -m pytest -q

@@ -123,7 +123,11 @@ that held for the plan is listed.
      - The plan's reset-only option is dropped. The ringamp CMFB stays connected
        in the amplify phase and moves charge into the summing nodes every
        cycle. The clocked bench must run to steady state with a stated input
-       common-mode offset.
+       common-mode offset. Still open: the resistive path corrects a fraction
+       T1 / ((R_S + R_F) Ci) of the common-mode charge a cycle, about 0.2% at
+       1 MOhm, so against 4 fC a clock it would settle about 0.4 V off vcm. If
+       the clocked bench shows injection of that order, the first integrator
+       needs a switched-capacitor common-mode charge correction as well.
      - The cm_error row and its clocked bench are pending, with this rule in
        the pending reason.
    * - S2

@@ -1,0 +1,58 @@
+* ringamp sizing: three reset and amplify cycles at 50 MS/s, supply current
+.lib cornerMOSlv.lib @MOS@
+.lib cornerRES.lib @RES@
+.lib cornerCAP.lib @CAP@
+.temp @TEMP@
+.include @NETLIST@
+.options reltol=1e-4 method=gear
+
+* SUPPLIES AND CLOCKS
+* Period 20 ns. Reset is high for 9.4 ns and phi1 for 9.6 ns, with 0.1 ns edges and
+* 0.1 ns gaps between phi1, the summing-node switches and the reset switch.
+vdd vdd 0 1.2
+vcm vcm 0 0.6
+vphir phir 0 pulse(1.2 0 1.0n 0.1n 0.1n 10.5n 20n)
+vphi2e phi2e 0 pulse(1.2 0 1.2n 0.1n 0.1n 10.1n 20n)
+vphi1 phi1 0 pulse(0 1.2 1.5n 0.1n 0.1n 9.6n 20n)
+
+* INPUT SIDE OF CS
+* The same 0.15 V step every phi1, so each amplify phase moves the outputs from the
+* reset level to vcm +- 0.15 V.
+vinp inp 0 pulse(0.6 0.45 1.5n 0.1n 0.1n 10.3n 20n)
+vinn inn 0 pulse(0.6 0.75 1.5n 0.1n 0.1n 10.3n 20n)
+
+xdut sump sumn outp outn phir vdd 0 ringamp
+
+* FEEDBACK NETWORK, P HALF
+csp inp sump 4p
+cup sump vcm 4p
+cpp sump 0 0.3p
+cip sump cip 4p
+s2p sump vcm phi2e 0 switch
+s1p cip outp phi1 0 switch
+shp cip vcm phir 0 switch
+clp outp 0 1p
+
+* FEEDBACK NETWORK, N HALF
+csn inn sumn 4p
+cun sumn vcm 4p
+cpn sumn 0 0.3p
+cin sumn cin 4p
+s2n sumn vcm phi2e 0 switch
+s1n cin outn phi1 0 switch
+shn cin vcm phir 0 switch
+cln outn 0 1p
+
+.model switch sw vt=0.6 vh=0.1 ron=1 roff=1e13
+
+.control
+set num_threads=1
+tran 10p 62n
+meas tran supply_avg avg i(vdd) from=41.0n to=61.0n
+meas tran supply_peak min i(vdd) from=41.0n to=61.0n
+meas tran vd_cycle3 find v(outp) at=50.5n
+let cycle_supply_ua = -1e6*supply_avg
+let peak_supply_ua = -1e6*supply_peak
+print cycle_supply_ua peak_supply_ua vd_cycle3
+.endc
+.end

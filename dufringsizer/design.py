@@ -1,0 +1,102 @@
+import math
+import tomllib
+from pathlib import Path
+
+# DEVICE KINDS
+MOS_KEYS = ("w", "l")
+RPPD_KEYS = ("w", "l", "segments")
+CMIM_KEYS = ("w", "l")
+
+KINDS = {
+    "mos": MOS_KEYS,
+    "rppd": RPPD_KEYS,
+    "cmim": CMIM_KEYS,
+}
+
+# RINGAMP, ONE HALF
+RINGAMP = {
+    "mn_reset": "mos",
+    "mp1": "mos",
+    "mn1": "mos",
+    "mp2": "mos",
+    "mn2": "mos",
+    "mp3": "mos",
+    "mn3": "mos",
+    "r_os": "rppd",
+    "r_s": "rppd",
+    "r_f": "rppd",
+    "c_c": "cmim",
+}
+
+SECTIONS = {"ringamp": RINGAMP}
+
+
+class DesignError(ValueError):
+    pass
+
+
+def model(device):
+    """Kit model of a MOS entry, from its name."""
+    if device.startswith("mn"):
+        return "sg13_lv_nmos"
+    if device.startswith("mp"):
+        return "sg13_lv_pmos"
+    raise DesignError(f"{device} is not a MOS entry")
+
+
+def check_value(where, key, value):
+    if key == "segments":
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise DesignError(f"{where}.{key} must be a whole number of at least 1, got {value!r}")
+        return value
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{where}.{key} must be a number in um, got {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise DesignError(f"{where}.{key} must be a positive number in um, got {value!r}")
+    return float(value)
+
+
+def _section(path, name, entries, table):
+    if not isinstance(table, dict):
+        raise DesignError(f"{path}: [{name}] must be a table")
+    unknown = sorted(set(table) - set(entries))
+    if unknown:
+        raise DesignError(f"{path}: [{name}] has unknown entries {', '.join(unknown)}")
+
+    result = {}
+    for device, kind in entries.items():
+        where = f"{path}: [{name}] {device}"
+        if device not in table:
+            raise DesignError(f"{where} is missing")
+        values = table[device]
+        if not isinstance(values, dict):
+            raise DesignError(f"{where} must be a table of {', '.join(KINDS[kind])}, got {values!r}")
+        keys = KINDS[kind]
+        extra = sorted(set(values) - set(keys))
+        if extra:
+            raise DesignError(f"{where} has unknown keys {', '.join(extra)}")
+        for key in keys:
+            if key not in values:
+                raise DesignError(f"{where} has no {key}")
+        result[device] = {key: check_value(where, key, values[key]) for key in keys}
+    return result
+
+
+def load(path):
+    """Read a design file and check every section that the tool knows."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DesignError(f"design file {path} not found") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path} is not valid TOML: {error}") from None
+
+    design = dict(data)
+    for name, entries in SECTIONS.items():
+        if name not in data:
+            raise DesignError(f"{path} has no [{name}] section")
+        design[name] = _section(path, name, entries, data[name])
+    return design

@@ -1,0 +1,19 @@
+# Design file
+
+design/integrator1.toml holds every size of the first integrator. The schematic generator, the layout scripts and the sizing benches read it through `dufringsizer.design.load`, so a size is written once.
+
+Each block has its own section, with one inline table per device. The ring amplifier section `[ringamp]` describes one half, and both halves are drawn from it.
+
+| Device kind | Entries | Keys | Unit |
+|---|---|---|---|
+| sg13_lv_nmos, sg13_lv_pmos | mn_reset, mp1, mn1, mp2, mn2, mp3, mn3 | w (total width), l | um |
+| rppd | r_os, r_s, r_f | w and l of one straight segment, segments (count in series) | um |
+| cap_cmim | c_c | w, l | um |
+
+An entry starting with `mn` is an nMOS and one starting with `mp` a pMOS. The finger count is not stored. It is derived by `dufringsizer.devices.mos_fingers`, which keeps every finger at or below 5 um and refuses a finger or length outside the lv model range. The drawn total width is then the finger count times the finger width on the 5 nm grid.
+
+The loader refuses a missing file, a missing section, entry or key, an unknown entry or key, and any value that is not a positive number (a segment count must be a whole number of at least 1). Sections that the tool does not know yet are passed through unchecked.
+
+After a change, regenerate the schematic and the netlist:
+
+    .venv/bin/python -m dufringsizer.schematic --netlist
