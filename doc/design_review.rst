@@ -137,8 +137,11 @@ that held for the plan is listed.
      - Every sizing run and bench carries the second integrator's sampling
        capacitor on each output (1 pF a side until the second integrator is
        sized).
-     - The ringamp sizing transient carries the load. The step and clocked
-       benches are pending, with this rule in the pending reason.
+     - The case holds for the hand-sized ringamp. At tt, 27 C its sizing step
+       bench reads +0.76 mV at 9 ns unloaded and -1.47 mV with 1 pF a side
+       (ringamp sizing notes, output load). The sizing runs carry the load.
+       The step and clocked benches are pending, with this rule in the
+       pending reason.
    * - S3
      - Resistor corners in step with the MOS corners hide both extremes of the
        dead zone. ss with res bcs at -40 C has about 20% less R_OS drop than
@@ -146,9 +149,12 @@ that held for the plan is listed.
      - high
      - The sizing runs add ss with res bcs at -40 C and ff with res wcs at
        125 C.
-     - The ringamp sizing runs at those two crossed points (ringamp sizing
-       notes). Project runs of the step and clocked benches on the extracted
-       netlist at those points come with those benches (pending).
+     - The case holds for the hand-sized ringamp. The R_OS drop at ss, res bcs,
+       -40 C is 0.33 V, and that point is the first to limit-cycle when R_OS is
+       shortened to 44 um or stage 3 widened (ringamp sizing notes, variants).
+       The sizing runs cover both crossed points. Project runs of the step and
+       clocked benches on the extracted netlist at those points come with
+       those benches (pending).
    * - S4
      - DAC1 drive was described both as externally gated and as valid before
        the amplify phase, so a reading with ungated levels shorts vrefp and

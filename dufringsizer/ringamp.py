@@ -57,6 +57,7 @@ LIMIT_CYCLE_MV = 1.0  # tail peak-to-peak that counts as a limit cycle
 FEEDBACK = 4.0 / (4.0 + 4.0 + 4.0 + 0.3)  # Ci over the summing-node capacitance in the step bench
 SETTLE_BAND_MV = 1.0
 STEP_START_NS = 1.5
+LOAD_PF = 1.0  # second integrator's sampling capacitor on each output, until it is sized
 
 
 class BenchError(RuntimeError):
@@ -99,18 +100,18 @@ def settle_time_ns(path, band_mv=SETTLE_BAND_MV):
     return float(time_ns[numpy.nonzero(outside)[0][-1]] - STEP_START_NS)
 
 
-def write_deck(template, point, folder):
+def write_deck(template, point, folder, load_pf=LOAD_PF):
     name, mos, res, cap, temp = point
     text = (BENCHES / template).read_text()
     for token, value in (("@MOS@", mos), ("@RES@", res), ("@CAP@", cap), ("@TEMP@", str(temp)),
-                         ("@NETLIST@", "ringamp.spice")):
+                         ("@LOAD@", f"{load_pf:g}p"), ("@NETLIST@", "ringamp.spice")):
         text = text.replace(token, value)
     if "@" in re.sub(r"@n\.\S+", "", text):
         raise BenchError(f"{template} still holds a placeholder")
     (folder / template).write_text(text)
 
 
-def run_point(point, netlist=NETLIST, build=BUILD):
+def run_point(point, netlist=NETLIST, build=BUILD, load_pf=LOAD_PF):
     folder = Path(build) / point[0]
     if folder.exists():
         shutil.rmtree(folder)
@@ -119,9 +120,10 @@ def run_point(point, netlist=NETLIST, build=BUILD):
     shutil.copy(netlist, folder / "ringamp.spice")
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
 
-    result = {"point": point[0], "mos": point[1], "res": point[2], "cap": point[3], "temp": point[4]}
+    result = {"point": point[0], "mos": point[1], "res": point[2], "cap": point[3], "temp": point[4],
+              "load_pf": load_pf}
     for deck, (template, names) in DECKS.items():
-        write_deck(template, point, folder)
+        write_deck(template, point, folder, load_pf)
         start = time.monotonic()
         run = subprocess.run(["ngspice", "-b", template], cwd=folder, env=environment,
                              capture_output=True, text=True)
@@ -140,9 +142,9 @@ def run_point(point, netlist=NETLIST, build=BUILD):
     return result
 
 
-def run(points=POINTS, workers=MAX_WORKERS, netlist=NETLIST, build=BUILD):
+def run(points=POINTS, workers=MAX_WORKERS, netlist=NETLIST, build=BUILD, load_pf=LOAD_PF):
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda point: run_point(point, netlist, build), points))
+        return list(pool.map(lambda point: run_point(point, netlist, build, load_pf), points))
 
 
 # DESIGN VARIANTS
@@ -210,7 +212,11 @@ def main(argv=None):
     parser.add_argument("--set", action="append", default=[], metavar="ENTRY.KEY=VALUE",
                         help="size a variant of the design file, run under build/sizing/NAME")
     parser.add_argument("--name", default="variant", help="folder name of a variant run")
+    parser.add_argument("--load", type=float, default=LOAD_PF, metavar="PF",
+                        help="load on each output in pF, run under build/sizing/NAME when changed")
     arguments = parser.parse_args(argv)
+    if not math.isfinite(arguments.load) or arguments.load < 0:
+        parser.error(f"--load must be a capacitance of 0 pF or more, got {arguments.load}")
 
     points = POINTS
     if arguments.points:
@@ -226,11 +232,11 @@ def main(argv=None):
         design = override(design_file.load(schematic.DESIGN), arguments.set)
         netlist = variant_netlist(design, build / "xschem")
     else:
-        build = BUILD
+        build = BUILD / arguments.name if arguments.load != LOAD_PF else BUILD
         netlist = schematic.netlist()
 
     start = time.monotonic()
-    results = run(points, workers, netlist, build)
+    results = run(points, workers, netlist, build, arguments.load)
     build.mkdir(parents=True, exist_ok=True)
     (build / "results.json").write_text(json.dumps(results, indent=1))
     print(table(results))

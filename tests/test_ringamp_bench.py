@@ -117,3 +117,23 @@ def test_table_marks_a_limit_cycle_just_past_the_limit():
 def test_table_refuses_a_quiet_output_past_the_step():
     with pytest.raises(ringamp.BenchError):
         ringamp.table([row(0.5, 0.3002)])
+
+
+# OUTPUT LOAD
+def test_load_is_written_into_the_step_deck(tmp_path):
+    point = ringamp.POINTS[1]
+    ringamp.write_deck("ringamp_step.sp", point, tmp_path, 2.5)
+    text = (tmp_path / "ringamp_step.sp").read_text()
+    assert "clp outp 0 2.5p" in text
+    assert "cln outn 0 2.5p" in text
+
+
+def test_default_load_is_one_picofarad(tmp_path):
+    ringamp.write_deck("ringamp_cycle.sp", ringamp.POINTS[1], tmp_path)
+    assert "clp outp 0 1p" in (tmp_path / "ringamp_cycle.sp").read_text()
+
+
+@pytest.mark.parametrize("load", ["-0.001", "nan", "one"])
+def test_garbled_or_negative_load_is_refused(load):
+    with pytest.raises(SystemExit):
+        ringamp.main(["--load", load, "--points", "tt_27"])

@@ -29,7 +29,7 @@ cip sump cip 4p
 s2p sump vcm phi2e 0 switch
 s1p cip outp phi1 0 switch
 shp cip vcm phir 0 switch
-clp outp 0 1p
+clp outp 0 @LOAD@
 
 * FEEDBACK NETWORK, N HALF
 csn inn sumn 4p
@@ -39,7 +39,7 @@ cin sumn cin 4p
 s2n sumn vcm phi2e 0 switch
 s1n cin outn phi1 0 switch
 shn cin vcm phir 0 switch
-cln outn 0 1p
+cln outn 0 @LOAD@
 
 .model switch sw vt=0.6 vh=0.1 ron=1 roff=1e13
 

@@ -38,4 +38,5 @@ The specification is locked in signoff/integrator1.limits.toml, which signoff/in
 
 - ngspice runs use one thread each (`OMP_NUM_THREADS=1`), one run folder per worker and fixed seeds.
 - Every transistor is drawn with fingers of at most 5 um. dufringsizer.devices derives the finger count and refuses any size outside the lv model range, and both schematic and layout call it.
-- CI (.ci/run) installs the virtual environment, builds every view, runs `make test`, then runs `signoff run signoff/integrator1.toml` whole and fails unless the verdict is PASS or OPEN.
+- `make sizing` reruns the ring-amplifier sizing benches at the eleven points of doc/ringamp_sizing.md (about 1 minute with 3 workers). `make schematic` writes the sizes of design/integrator1.toml into xschem/ringamp.sch, and `make netlist` refuses a schematic that disagrees with the design file.
+- CI (.ci/run) installs the virtual environment, builds every view, runs `make test`, then runs `signoff run signoff/integrator1.toml` whole and fails unless the verdict is PASS or OPEN. A run of .ci/run on a clean clone with an empty HOME took 28 s on an 8-core machine, of which signoff took about 10 s (DRC 8 s) and the package installation most of the rest.

@@ -99,10 +99,23 @@ Each variant ran with `.venv/bin/python -m dufringsizer.ringamp --name NAME --se
 | r_s.segments=10, r_f.segments=10 | -0.75 | +20.13 | +6.12 | +9.23 | -0.13 | -1.50 |
 | r_s.segments=40, r_f.segments=40 | -2.12 | +19.65 | +5.67 | +6.22 | -3.84 | -8.66 |
 
+## Output load
+
+The second integrator samples o1 in Φ1, so its sampling capacitor loads each output. It is not sized yet, and every sizing run carries 1 pF a side in its place. The load moves the settling error in both directions, because the error at 9 ns is set by the overshoot and the creep back through the dead zone. An unloaded bench therefore says little about the loaded block.
+
+| Load a side | tt 27 C (mV) | ss wcs -40 C (mV) | ff bcs 125 C (mV) | Settled to 1 mV at tt 27 C (ns) |
+|---|---|---|---|---|
+| 0 pF | +0.76 | -33.53 | +1.81 | 7.3 |
+| 1 pF | -1.47 | +19.89 | -2.48 | 10.9 |
+| 2 pF | +2.18 | +4.91 | -7.01 | 15.0 |
+
+Made by `.venv/bin/python -m dufringsizer.ringamp --points tt_27 ss_m40 ff_125 --name noload --load 0` and the same with `--name load2 --load 2`. The 1 pF row is the results table above.
+
 ## Commands
 
     .venv/bin/python -m dufringsizer.schematic --netlist   # sizes into xschem/ringamp.sch, netlist to build/netlist/ringamp.spice
     .venv/bin/python -m dufringsizer.schematic --check     # compare only
     .venv/bin/python -m dufringsizer.ringamp               # all 11 points, table above
+    .venv/bin/python -m dufringsizer.ringamp --load 0 --name noload   # another output load, in pF
 
 A step run takes 9 to 12 s on one thread, a cycle run 4 to 6 s and a reset run under 0.5 s.
