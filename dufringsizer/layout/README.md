@@ -130,6 +130,6 @@ Three further size sets, run through `signoff run --only drc,lvs,pex` with a scr
 
 ### Ring amplifier limits
 
-- A finger under 0.64 um holds one contact, and with the gate on one side `mos` draws its drain strip as 0.21 x 0.39 um (0.082 um2) of Metal1, under M1.d. tests/cases/ringamp_narrow.toml (mn_reset 0.635/0.13) shows it, and its test is marked xfail.
+- A finger under 0.64 um holds one contact, so `mos` lengthens its source and drain strips until they meet M1.d. tests/cases/ringamp_narrow.toml (mn_reset 0.635/0.13) keeps that case in the tests, and a size set with 0.5 um stage 3 and reset fingers passed drc and lvs through a scratch configuration under build/.
 - The plates draw no slits. The kit deck checks only that no slit lies on MIM, and a 75 x 75 um plate passed drc.
 - The cell is not density filled, and antenna rules are not run.
