@@ -8,7 +8,7 @@ export OMP_NUM_THREADS := 1
 CONFIG := signoff/integrator1.toml
 PRIMITIVES := prim_nmos prim_pmos prim_taps prim_rppd prim_cmim
 
-.PHONY: all venv schematic netlist layout build signoff sizing test clean
+.PHONY: all venv schematic netlist layout build signoff sizing cm-drift test clean
 
 all: build signoff
 
@@ -41,6 +41,13 @@ signoff: build
 # DESIGN
 sizing: venv
 	$(PYTHON) -m dufringsizer.ringamp
+
+cm-drift: netlist
+	rm -rf build/cm_drift && mkdir -p build/cm_drift
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/netlist/ringamp.spice benches/sizing/ringamp_cm_drift.sp build/cm_drift/
+	cd build/cm_drift && ngspice -b ringamp_cm_drift.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	test "$$(grep -c '^error_40_mv' build/cm_drift/run.log)" -eq 3
+	grep -E "^(qinj|drift|error)" build/cm_drift/run.log
 
 test: venv
 	$(PYTHON) -m pytest -q

@@ -125,9 +125,11 @@ that held for the plan is listed.
        cycle. The clocked bench must run to steady state with a stated input
        common-mode offset. Still open: the resistive path corrects a fraction
        T1 / ((R_S + R_F) Ci) of the common-mode charge a cycle, about 0.2% at
-       1 MOhm, so against 4 fC a clock it would settle about 0.4 V off vcm. If
-       the clocked bench shows injection of that order, the first integrator
-       needs a switched-capacitor common-mode charge correction as well.
+       1 MOhm. In an integrator around the hand-sized ringamp at tt, 27 C,
+       40 fC a clock walked the output common mode by 328 mV in 40 clocks and
+       the start-up error of 17 mV hardly decayed (ringamp sizing notes,
+       common-mode drift). The first integrator may need a switched-capacitor
+       common-mode charge correction as well.
      - The cm_error row and its clocked bench are pending, with this rule in
        the pending reason.
    * - S2

@@ -99,6 +99,22 @@ Each variant ran with `.venv/bin/python -m dufringsizer.ringamp --name NAME --se
 | r_s.segments=10, r_f.segments=10 | -0.75 | +20.13 | +6.12 | +9.23 | -0.13 | -1.50 |
 | r_s.segments=40, r_f.segments=40 | -2.12 | +19.65 | +5.67 | +6.22 | -3.84 | -8.66 |
 
+## Common-mode drift
+
+The common-mode feedback must hold the output common mode of the integrator, whose Ci keeps its charge from period to period. benches/sizing/ringamp_cm_drift.sp builds that integrator around the ringamp netlist at tt, 27 C (zero input, Ci open at its output side outside Φ1, 1 pF load) and injects a common-mode charge qinj into each summing node every period, just after the summing-node switches open. It runs 40 periods of 20 ns and reads the output common mode at the end of Φ1.
+
+| qinj a period | Drift over periods 1 to 10 (mV) | Drift over periods 1 to 40 (mV) | Error against vcm after 40 periods (mV) |
+|---|---|---|---|
+| 0 | -0.56 | -0.56 | -16.8 |
+| 4 fC | -1.34 | -1.35 | -17.9 |
+| 40 fC | -119.4 | -327.7 | -353.6 |
+
+Made by `make cm-drift` (three transients in 64 s on one thread).
+
+- Without injection the output common mode starts 16.8 mV below vcm, because Ci starts with the charge of the reset level, and 40 periods hardly move it. The resistive feedback corrects about 0.2% a period, so start-up takes hundreds of periods.
+- 40 fC a period walks the output common mode by about 10 mV a period at first, as 40 fC on 4 pF predicts, and it is still moving after 40 periods.
+- 4 fC a period moves it by 1.3 mV and then stops, far less than 1 mV a period. A residue that small appears not to be carried onto Ci within one Φ1 and is then cleared with the summing node in Φ2. We have not yet probed the summing-node residue to confirm this. If it holds, the integrator also loses small signals in the same way, which the step and clocked benches of the first integrator must measure.
+
 ## Output load
 
 The second integrator samples o1 in Φ1, so its sampling capacitor loads each output. It is not sized yet, and every sizing run carries 1 pF a side in its place. The load moves the settling error in both directions, because the error at 9 ns is set by the overshoot and the creep back through the dead zone. An unloaded bench therefore says little about the loaded block.
