@@ -58,8 +58,13 @@ foreach charge 0 4f 40f
   let drift_10_mv = 1000*(cm_10-cm_1)
   let drift_40_mv = 1000*(cm_40-cm_1)
   let error_40_mv = 1000*(cm_40-0.6)
+  meas tran sum_40 find v(sump) at=790.9n
+  meas tran core_reset_40 find v(xdut.ap) at=780.5n
+  meas tran core_40 find v(xdut.ap) at=790.9n
+  let residue_40_mv = 1000*(sum_40-0.6)
+  let core_error_40_mv = 1000*(core_40-core_reset_40)
   echo "qinj = $charge"
-  print drift_10_mv drift_40_mv error_40_mv
+  print drift_10_mv drift_40_mv error_40_mv residue_40_mv core_error_40_mv
 end
 .endc
 .end

@@ -103,17 +103,18 @@ Each variant ran with `.venv/bin/python -m dufringsizer.ringamp --name NAME --se
 
 The common-mode feedback must hold the output common mode of the integrator, whose Ci keeps its charge from period to period. benches/sizing/ringamp_cm_drift.sp builds that integrator around the ringamp netlist at tt, 27 C (zero input, Ci open at its output side outside Φ1, 1 pF load) and injects a common-mode charge qinj into each summing node every period, just after the summing-node switches open. It runs 40 periods of 20 ns and reads the output common mode at the end of Φ1.
 
-| qinj a period | Drift over periods 1 to 10 (mV) | Drift over periods 1 to 40 (mV) | Error against vcm after 40 periods (mV) |
-|---|---|---|---|
-| 0 | -0.56 | -0.56 | -16.8 |
-| 4 fC | -1.34 | -1.35 | -17.9 |
-| 40 fC | -119.4 | -327.7 | -353.6 |
+| qinj a period | Drift over periods 1 to 10 (mV) | Drift over periods 1 to 40 (mV) | Error against vcm after 40 periods (mV) | Summing node against vcm at the end of Φ1 (mV) | Core input against its reset level (mV) |
+|---|---|---|---|---|---|
+| 0 | -0.56 | -0.56 | -16.8 | -0.02 | -0.16 |
+| 4 fC | -1.34 | -1.35 | -17.9 | +0.45 | +0.30 |
+| 40 fC | -119.4 | -327.7 | -353.6 | +4.29 | +5.03 |
 
 Made by `make cm-drift` (three transients in 64 s on one thread).
 
 - Without injection the output common mode starts 16.8 mV below vcm, because Ci starts with the charge of the reset level, and 40 periods hardly move it. The resistive feedback corrects about 0.2% a period, so start-up takes hundreds of periods.
 - 40 fC a period walks the output common mode by about 10 mV a period at first, as 40 fC on 4 pF predicts, and it is still moving after 40 periods.
-- 4 fC a period moves it by 1.3 mV and then stops, far less than 1 mV a period. A residue that small appears not to be carried onto Ci within one Φ1 and is then cleared with the summing node in Φ2. We have not yet probed the summing-node residue to confirm this. If it holds, the integrator also loses small signals in the same way, which the step and clocked benches of the first integrator must measure.
+- 4 fC a period moves it by 1.3 mV and then stops, far less than 1 mV a period. At the end of Φ1 the summing node still sits 0.45 mV above vcm, which is nearly all of the 4 fC, and the core input 0.30 mV off its reset level. The ring amplifier does not act on an input that small within one Φ1, because stage 3 stays inside its dead zone, and the residue is cleared with the summing node in Φ2. The integrator therefore loses small signals as well, and the step and clocked benches of the first integrator must measure that.
+- The last two columns are read in period 40. At 40 fC the outputs lie about 0.35 V below vcm by then.
 
 ## Output load
 
