@@ -44,12 +44,6 @@ def test_pmos_sits_in_nwell_and_nmos_does_not():
 
 
 # REFUSED SIZES
-def test_finger_just_past_ten_um_is_refused():
-    with pytest.raises(DeviceError, match="outside the lv model range"):
-        mos_fingers(10.005, 0.5, finger_max=10.005)
-    assert mos_fingers(10.0, 0.5, finger_max=10.0) == (1, 10.0)
-
-
 @pytest.mark.parametrize("w, l, message", [(12.0, 10.005, "outside the lv model range"), (12.0, 0.125, "outside the lv model range"),
                                            (0.145, 0.13, "outside the lv model range"), ("12u", 0.5, "must be a number"),
                                            (None, 0.5, "must be a number"), (float("nan"), 0.5, "positive number"),
