@@ -8,7 +8,8 @@ export OMP_NUM_THREADS := 1
 CONFIG := signoff/integrator1.toml
 PRIMITIVES := prim_nmos prim_pmos prim_taps prim_rppd prim_cmim
 
-.PHONY: all venv schematic netlist layout build signoff sizing cm-drift test clean
+.PHONY: all venv model coefficients model-report model-benchmark schematic netlist layout build signoff \
+        sizing cm-drift test clean
 
 all: build signoff
 
@@ -20,6 +21,19 @@ $(VENV)/.stamp: pyproject.toml
 	$(PYTHON) -m pip install -q --upgrade pip
 	$(PYTHON) -m pip install -q -e '.[test]'
 	touch $@
+
+# LOOP MODEL
+model: venv
+	$(PYTHON) -m dufringsizer.cli model
+
+coefficients: venv
+	$(PYTHON) -m dufringsizer.cli coefficients --write
+
+model-report: venv
+	$(PYTHON) -m dufringsizer.model.report
+
+model-benchmark: venv
+	$(PYTHON) -m dufringsizer.model.benchmark
 
 # VIEWS
 schematic: venv

@@ -82,18 +82,21 @@ def _section(path, name, entries, table):
     return result
 
 
-def load(path):
-    """Read a design file and check every section that the tool knows."""
+def read_toml(path, what="design file", error_class=DesignError):
     path = Path(path)
     try:
         text = path.read_text()
     except FileNotFoundError:
-        raise DesignError(f"design file {path} not found") from None
+        raise error_class(f"{what} {path} not found") from None
     try:
-        data = tomllib.loads(text)
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path} is not valid TOML: {error}") from None
+        raise error_class(f"{path} is not valid TOML: {error}") from None
 
+
+def load(path):
+    """Read a design file and check every section that the tool knows."""
+    data = read_toml(path)
     design = dict(data)
     for name, entries in SECTIONS.items():
         if name not in data:

@@ -82,7 +82,7 @@ def test_unknown_key(tmp_path):
 
 
 def test_unknown_device(tmp_path):
-    path = write(tmp_path, DESIGN.read_text() + "mn4 = { w = 1.0, l = 0.13 }\n")
+    path = write(tmp_path, DESIGN.read_text().replace("[ringamp]\n", "[ringamp]\nmn4 = { w = 1.0, l = 0.13 }\n"))
     with pytest.raises(design.DesignError, match="unknown entries mn4"):
         design.load(path)
 

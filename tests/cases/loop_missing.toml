@@ -1,0 +1,2 @@
+[ringamp]
+mp1 = { w = 13.5, l = 0.25 }
