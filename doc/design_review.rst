@@ -68,8 +68,14 @@ First review
      - medium
      - The block equations use the realisable instants, and the model settles
        k1, k5 and the u sampling instant from the swings.
-     - Not built yet. The behavioural model and its sympy derivation are
-       pending.
+     - tests/test_model_transfer.py: test_first_integrator_pairs_u_n_with_v_n_minus_1
+       on the sympy solution of the block equations, and
+       test_simulation_equals_the_derived_transfers on the phase-level
+       kernel. tests/test_model_coefficients.py: test_committed_loop_is_the_choice
+       reruns the coefficient study (behavioural model notes). The chosen
+       k5 = 2 with u sampled at the end of phi1 keeps the largest amplify
+       step at 0.282 V over the band. The step row itself comes with the step
+       bench (pending).
    * - R6
      - A 5 kOhm R_OS leaves stage 3 in moderate inversion, and the loop rings
        with a 0.7 V limit cycle and draws over 800 uA.

@@ -2,6 +2,8 @@
 
 dufringsizer sizes low-noise switched-capacitor delta-sigma loops built on ring amplifiers and proves each sized block on IHP SG13G2 at 1.2 V. The first product is the first integrator of a third-order noise-coupled feed-forward modulator with a passive-adder QNS SAR quantizer (Pan and San, A Noise Coupled ΔΣ AD Modulator Using Passive Adder Embedded Noise Shaping SAR Quantizer, §2 and §3).
 
+The tool's first step is a phase-level behavioural model of that loop, dufringsizer.model, which settles the loop coefficients and the largest amplify-phase step that the first integrator must settle. Its notes are in doc/model/.
+
 The first cell through layout and sign-off is the pseudo-differential ring amplifier `ringamp`: two three-inverter cores with R_OS between the stage 2 drains, an offset capacitor C_C at each core input, and a resistive common-mode feedback that feeds the output common mode into the summing nodes, so it is referred to vcm. Its sizes are hand sizes for now, kept in design/integrator1.toml, which the schematic, the netlist and the layout all read.
 
 ## Getting started
@@ -12,6 +14,7 @@ Two commands on a fresh machine. Each installs its Python packages into a local 
 |---|---|
 | `make` | builds every netlist and layout from source and runs `signoff run signoff/integrator1.toml` |
 | `make test` | runs the tests (pytest) |
+| `make model` | runs the behavioural loop at its defaults (`dufringsizer model`, OSR 16, -4.32 dBFS) and prints the SNDR |
 
 The project needs these tools on the machine: ngspice, KLayout, Magic, Netgen, xschem, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`. `signoff` runs the kit's DRC and LVS, extracts parasitics, runs the project's benches on the extracted netlists at the corners and holds each figure against the specification table. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on signoff/pending.
 
@@ -21,7 +24,8 @@ The Makefile sets `PDK=ihp-sg13g2`, because `$PDK` defaults to another kit on th
 
 | Folder | Holds |
 |---|---|
-| dufringsizer/ | the Python package (device rules, design file loader, schematic writer) |
+| dufringsizer/ | the Python package (device rules, design file loader, schematic writer, command line) |
+| dufringsizer/model/ | the behavioural model of the loop, its sympy transfers, the coefficient study and a packaged loop variant |
 | dufringsizer/layout/ | klayout.db device primitives, their test cells and the cell layout scripts |
 | xschem/ | schematics and symbols |
 | design/ | the design file with every size and value |
@@ -38,5 +42,7 @@ The specification is locked in signoff/integrator1.limits.toml, which signoff/in
 
 - ngspice runs use one thread each (`OMP_NUM_THREADS=1`), one run folder per worker and fixed seeds.
 - Every transistor is drawn with fingers of at most 5 um. dufringsizer.devices derives the finger count and refuses any size outside the lv model range, and both schematic and layout call it.
+- `dufringsizer model` takes the loop from the [loop] section of design/integrator1.toml, with options for OSR, amplitude, input frequency, DWA, mismatch, seed, sample count and the first integrator's non-idealities, and `--plot` writes the spectrum. `make coefficients` reruns the coefficient study and writes the [loop] section, and `make model-report` regenerates doc/model/figures.md and its plots.
+- `make model-benchmark` measured 3.5 M samples/s for 2^16 samples on one thread of the 2.0 GHz Xeon of the development machine. The kernel is compiled by numba.
 - `make sizing` reruns the ring-amplifier sizing benches at the eleven points of doc/ringamp_sizing.md (about 1 minute with 3 workers). `make schematic` writes the sizes of design/integrator1.toml into xschem/ringamp.sch, and `make netlist` refuses a schematic that disagrees with the design file.
 - CI (.ci/run) installs the virtual environment, builds every view, runs `make test`, then runs `signoff run signoff/integrator1.toml` whole and fails unless the verdict is PASS or OPEN. A run of .ci/run on a clean clone with an empty HOME took 28 s on an 8-core machine, of which signoff took about 10 s (DRC 8 s) and the package installation most of the rest.
