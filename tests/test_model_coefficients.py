@@ -129,3 +129,45 @@ def test_write_appends_a_missing_loop(tmp_path, loop):
     study.write(path, loop, "why")
     assert load_loop(path) == loop.replace(reason="why")
     assert "mp1" in path.read_text()
+
+
+def design_copy(tmp_path, edit):
+    path = tmp_path / "integrator1.toml"
+    path.write_text(edit(DESIGN.read_text()))
+    return path
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace(study.LABEL + "\n", ""),
+    lambda text: text.replace("k3 = ", "# COUPLING GAINS\nk3 = "),
+    lambda text: text.replace("[loop]", "[ loop ]  # chosen loop"),
+    lambda text: text.replace("# RINGAMP, ONE HALF", "# ring amplifier\n# RINGAMP, ONE HALF"),
+    lambda text: text.replace(study.LABEL + "\n", "").replace("[loop]", "# the loop\n[loop]"),
+])
+def test_write_other_layouts(tmp_path, loop, edit):
+    path = design_copy(tmp_path, edit)
+    before = path.read_text()
+    study.write(path, loop.replace(k1=0.75, k2=1 / 0.75), 'a "quoted" reason')
+    written = load_loop(path)
+    assert (written.k1, written.k2, written.reason) == (0.75, 1 / 0.75, 'a "quoted" reason')
+    assert design.load(path)["ringamp"] == design.load(DESIGN)["ringamp"]
+    text = path.read_text()
+    assert text.count("loop") >= 1 and "[ringamp]" in text
+    assert "# ring amplifier" in text or "# ring amplifier" not in before
+    assert "# COUPLING GAINS" not in text
+
+
+def test_written_coefficients_keep_the_ntf(tmp_path, loop):
+    from dufringsizer.model import transfer
+
+    path = design_copy(tmp_path, lambda text: text)
+    study.write(path, loop.replace(k1=0.75, k2=1 / 0.75), "why")
+    transfer.check_ntf(load_loop(path))
+
+
+def test_write_refuses_two_loop_tables(tmp_path, loop):
+    path = design_copy(tmp_path, lambda text: text + "\n[loop]\nbits = 5\n")
+    before = path.read_text()
+    with pytest.raises(ModelError, match="2 \\[loop\\] tables"):
+        study.write(path, loop, "why")
+    assert path.read_text() == before

@@ -1,12 +1,14 @@
 import itertools
+import json
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
 from dufringsizer.model import spectrum
-from dufringsizer.model.loop import ModelError, Stimulus, simulate
+from dufringsizer.model.loop import ModelError, Stimulus, check_loop, simulate
 
 # SWEEP
 K1_VALUES = (0.5, 0.75, 1.0)
@@ -18,7 +20,7 @@ TONES = 12  # input frequencies spread over the band
 
 # BOUNDS
 STEP_LIMIT_V = 0.3  # the settling row's output step
-SWING_LIMIT_FS = 0.5  # each integrator output, so each side stays within vcm +- 0.15 V
+SWING_LIMIT_FS = 0.5  # each integrator output, 0.6 V differential or vcm +- 0.3 V a side
 SQNR_WINDOW_DB = 1.0  # candidates within this of the best worst-case SQNR count as equal
 
 
@@ -115,7 +117,8 @@ def reason(chosen, candidates):
     others = [c for c in candidates if c.k1 == chosen.k1 and c != chosen and not misses(c)]
     where = "at the end of phi1, where the second integrator samples" if not chosen.needs_hold else \
         "with a second k5 capacitor to hold it"
-    text = (f"k1 = {chosen.k1:g} is the largest k1 tried that meets the bounds, so Ci = Cs / k1 stays small. "
+    text = (f"k1 = {chosen.k1:g} is the largest k1 tried that meets the bounds within {SQNR_WINDOW_DB:g} dB of "
+            f"the best worst-case SQNR, so Ci = Cs / k1 stays small. "
             f"With k5 = {chosen.k5:g} and u sampled {chosen.u_instant:+g} period after instant n ({where}) "
             f"the largest phi1 step is {chosen.phi1_step_v:.3f} V at {chosen.step_fin_hz / 1e6:.2f} MHz "
             f"for {AMPLITUDE_DBFS} dBFS over the band, against the {STEP_LIMIT_V} V step of the settling row, "
@@ -129,36 +132,57 @@ def reason(chosen, candidates):
 
 
 # DESIGN FILE
-SECTION = re.compile(r"^# LOOP.*?(?=^# [A-Z]|^\[(?!loop\])|\Z)", re.S | re.M)
+LABEL = "# LOOP, WRITTEN BY dufringsizer coefficients"
+LOOP_HEADER = re.compile(r"^\s*\[\s*loop\s*\]\s*(#.*)?$")
+ANY_HEADER = re.compile(r"^\s*\[")
 
 
 def loop_section(loop, why):
     lines = [
-        "# LOOP, WRITTEN BY dufringsizer coefficients",
+        LABEL,
         "[loop]",
         f"bits = {loop.bits}",
-        f"osr = {loop.osr:g}",
-        f"fs_hz = {loop.fs_hz / 1e6:g}e6",
-        f"full_scale_v = {loop.full_scale_v:g}  # differential peak",
-        f"k1 = {loop.k1:g}",
-        f"k2 = {loop.k2:g}",
-        f"k3 = {loop.k3:g}",
-        f"k4 = {loop.k4:g}",
-        f"k5 = {loop.k5:g}",
-        f"u_instant = {loop.u_instant:g}  # periods after instant n at which the k5 branch samples u",
-        f"feedback_factor = {loop.feedback_factor:g}  # Ci over the summing-node capacitance",
-        f"dac1_gain = {loop.dac1_gain:.6g}  # DAC1 unit charge over Cs FS / 2^bits",
-        f'reason = "{why}"',
+        f"osr = {loop.osr!r}",
+        f"fs_hz = {loop.fs_hz!r}",
+        f"full_scale_v = {loop.full_scale_v!r}  # differential peak",
+        f"k1 = {loop.k1!r}",
+        f"k2 = {loop.k2!r}",
+        f"k3 = {loop.k3!r}",
+        f"k4 = {loop.k4!r}",
+        f"k5 = {loop.k5!r}",
+        f"u_instant = {loop.u_instant!r}  # periods after instant n at which the k5 branch samples u",
+        f"feedback_factor = {loop.feedback_factor!r}  # Ci over the summing-node capacitance",
+        f"dac1_gain = {loop.dac1_gain!r}  # DAC1 unit charge over Cs FS / 2^bits",
+        f"reason = {json.dumps(why, ensure_ascii=False)}",
     ]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def write(path, loop, why):
+    """Replace the [loop] table of a design file, or append one, and read it back."""
     path = Path(path)
-    text = path.read_text()
+    lines = path.read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if LOOP_HEADER.match(line)]
+    if len(starts) > 1:
+        raise ModelError(f"{path} has {len(starts)} [loop] tables")
     section = loop_section(loop, why)
-    if SECTION.search(text):
-        text = SECTION.sub(lambda _: section + "\n", text, count=1).rstrip("\n") + "\n"
+    if starts:
+        start = starts[0]
+        end = next((i for i in range(start + 1, len(lines)) if ANY_HEADER.match(lines[i])), len(lines))
+        # blank lines and comments just above the next table belong to that table
+        while end > start + 1 and (not lines[end - 1].strip() or lines[end - 1].lstrip().startswith("#")):
+            end -= 1
+        if start > 0 and lines[start - 1] == LABEL:
+            start -= 1
+        lines[start:end] = section
     else:
-        text = text.rstrip("\n") + "\n\n" + section
+        lines += ([""] if lines else []) + section
+    text = "\n".join(lines) + "\n"
+
+    try:
+        table = tomllib.loads(text)["loop"]
+    except tomllib.TOMLDecodeError as error:
+        raise ModelError(f"the [loop] written to {path} is not valid TOML: {error}") from None
+    if check_loop(table, str(path)) != loop.replace(reason=why):
+        raise ModelError(f"the [loop] written to {path} does not read back as written")
     path.write_text(text)
