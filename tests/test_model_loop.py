@@ -71,6 +71,8 @@ def test_missing_key():
     ("k3", -1e-9, "k3 must not be negative"),
     ("k5", -1e-9, "k5 must not be negative"),
     ("fs_hz", 0.0, "fs_hz must be positive"),
+    ("full_scale_v", 0.0, "full_scale_v must be positive"),
+    ("k4", -1e-9, "k4 must not be negative"),
     ("u_instant", 0.25, "u_instant must be one of"),
     ("feedback_factor", 0.0, "feedback_factor must lie"),
     ("feedback_factor", 1.0001, "feedback_factor must lie"),
@@ -118,6 +120,9 @@ def test_stimulus_past_each_limit(loop, changes, message):
 def test_stimulus_at_limits(loop):
     result = simulate(loop, Stimulus(samples=2**10, amplitude_dbfs=-6.0, mismatch=0.1, fin_hz=600e3))
     assert len(result.v) == 2**10
+    # the last odd bin below the band edge at 1.5625 MHz
+    last = simulate(loop, Stimulus(samples=2**10, fin_hz=1.5625e6 - 1.5 * 50e6 / 2**10))
+    assert last.fin_bin == 31
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -153,6 +158,10 @@ def run_kernel(level, samples=64):
     ones = numpy.ones(31), numpy.ones(5), numpy.ones(5)
     return loop_module._run(u_half, numpy.zeros(samples), 1.0, 0.0, 0.0, 0.0, 0.0, 0, 0.325, 1.0, 0.0, 0.0,
                             32, *ones, True, *outputs)
+
+
+def test_non_finite_input_counts_as_overload():
+    assert run_kernel(float("nan")) == 64
 
 
 def test_overload_just_past_full_scale():
@@ -252,11 +261,15 @@ def test_settling_starts_from_the_reset_point():
 
 
 def test_swings_report(loop):
-    result = simulate(loop, Stimulus())
+    # o1 of 0.1, -0.25 and 0.05 FS: the largest step from reset is 0.25 FS = 0.3 V,
+    # the largest change 0.35 FS = 0.42 V
+    series = numpy.array([0.1, -0.25, 0.05])
+    result = loop_module.Result(loop, Stimulus(), FirstIntegrator(), 239, series, series * 2, series,
+                                -series, series, 0)
     swings = result.swings()
-    assert swings["phi1_step_v"] == pytest.approx(numpy.max(numpy.abs(result.o1)) * 1.2)
-    assert swings["o1_change_v"] == pytest.approx(numpy.max(numpy.abs(numpy.diff(result.o1))) * 1.2)
-    assert swings["max_y_fs"] < 1.0
+    assert swings["phi1_step_v"] == pytest.approx(0.3)
+    assert swings["o1_change_v"] == pytest.approx(0.42)
+    assert (swings["max_o1_fs"], swings["max_o2_fs"], swings["max_y_fs"]) == (0.25, 0.25, 0.5)
 
 
 def test_dac1_gain_of_31_units(loop):
@@ -268,3 +281,84 @@ def test_dac1_gain_of_31_units(loop):
     power = [spectrum.in_band(r.v, r.fin_bin, 16)["signal"] for r in (committed, scaled)]
     assert 10 * math.log10(power[1] / power[0]) == pytest.approx(20 * math.log10(31 / 32), abs=0.02)
     assert scaled.swings()["max_o1_fs"] > 1.1 * committed.swings()["max_o1_fs"]
+
+
+def first_integrator_alone(gain_db, settling_error, dead_zone, samples=3, level=0.1, beta=0.325):
+    # zero DAC1 weights and k2 to k5 at zero leave the first integrator summing a constant input
+    if math.isinf(gain_db):
+        output_gain = 1.0
+    else:
+        output_gain = 1.0 / (1.0 + 1.0 / (10 ** (gain_db / 20) * beta))
+    outputs = [numpy.empty(samples) for _ in range(4)]
+    loop_module._run(numpy.full(2 * samples + 3, level), numpy.zeros(samples), 1.0, 0.0, 0.0, 0.0, 0.0, 0,
+                     beta, output_gain, settling_error, dead_zone, 32, numpy.zeros(31), numpy.ones(5),
+                     numpy.ones(5), True, *outputs)
+    return outputs[2]
+
+
+def test_finite_gain_against_hand_figures():
+    # A = 100, beta = 0.325: the output reaches 1 / (1 + 1 / (A beta)) = 0.97015 of the charge,
+    # and Ci keeps (1 + 1 / A) / (1 + 1 / (A beta)) = 0.97985 of it
+    o1 = first_integrator_alone(40.0, 0.0, 0.0)
+    assert o1[0] == pytest.approx(0.1 * 0.970149, rel=1e-5)
+    assert o1[1] == pytest.approx(0.970149 * (0.979851 * 0.1 + 0.1), rel=1e-5)
+
+
+def test_settling_error_against_hand_figures():
+    # 10% of the first step is missing at the output, and Ci keeps (1 - beta) of that error:
+    # o1[0] = 0.09, stored 0.1 - 0.675 * 0.01 = 0.09325, o1[1] = 0.9 * 0.19325
+    o1 = first_integrator_alone(math.inf, 0.1, 0.0)
+    assert o1[0] == pytest.approx(0.09)
+    assert o1[1] == pytest.approx(0.9 * 0.19325)
+
+
+def test_dead_zone_against_hand_figures():
+    # 5 mFS short of each target: o1[0] = 0.095, stored 0.1 - 0.675 * 0.005, o1[1] = 0.19663 - 0.005
+    o1 = first_integrator_alone(math.inf, 0.0, 0.005)
+    assert o1[0] == pytest.approx(0.095)
+    assert o1[1] == pytest.approx(0.1 + 0.1 - 0.675 * 0.005 - 0.005)
+    assert first_integrator_alone(math.inf, 0.0, 0.2)[0] == 0.0
+
+
+def test_dead_zone_figure_of_the_notes(loop):
+    # the notes quote 74.8 dB for 1 mV of output dead zone, 16 dB under the ideal loop
+    result = simulate(loop, Stimulus(), FirstIntegrator(dead_zone_v=1e-3))
+    assert sndr(result) == pytest.approx(74.8, abs=1.0)
+
+
+PAPER_PAIRS = [(0, 4), (3, 2), (1, 0), (4, 3), (2, 1)]  # sampling pair of each QNS state, paper's labels
+
+
+def reference_loop(u, weights, periods):
+    # the loop written afresh from the block equations, with the paper's five QNS states:
+    # the first capacitor of a pair feeds +r in the next period, the second -r in the one after
+    slots = [0.0] * 5
+    stored, o2, d1 = 0.0, 0.0, 0.0
+    v_out = []
+    for n in range(periods):
+        y = u[n] + o2
+        stored = stored + (u[n] - d1)
+        v = (2 * loop_module.quantize(y, 32) - 31) / 32
+        r = (y - v) / 2
+        plus, minus_pair = PAPER_PAIRS[n % 5][0], PAPER_PAIRS[(n - 1) % 5][1]
+        slots[PAPER_PAIRS[n % 5][0]] = slots[PAPER_PAIRS[n % 5][1]] = r
+        f = weights[plus] * slots[plus] - weights[minus_pair] * slots[minus_pair]
+        o2 = o2 + stored + 2 * u[n] - 2 * v + 2 * f
+        d1 = v
+        v_out.append(v)
+    return numpy.array(v_out)
+
+
+def test_qns_rotation_against_the_paper_states():
+    # kernel capacitor k is the paper's capacitor 3 k mod 5
+    periods = 400
+    paper_weights = 1.0 + 0.05 * numpy.random.default_rng(11).normal(size=5)
+    kernel_weights = numpy.array([paper_weights[(3 * k) % 5] for k in range(5)])
+    u = 0.6 * numpy.sin(2 * math.pi * 37 / 1024 * numpy.arange(periods))
+    u_half = numpy.repeat(u, 2)
+    u_half = numpy.concatenate(([0.0], u_half, [0.0, 0.0]))
+    outputs = [numpy.empty(periods) for _ in range(4)]
+    loop_module._run(u_half, numpy.zeros(periods), 1.0, 1.0, 2.0, 2.0, 2.0, 0, 0.325, 1.0, 0.0, 0.0, 32,
+                     numpy.ones(31), numpy.ones(5), kernel_weights, True, *outputs)
+    assert numpy.array_equal(outputs[0], reference_loop(u, paper_weights, periods))
+    assert not numpy.array_equal(outputs[0], reference_loop(u, paper_weights[::-1], periods))

@@ -51,7 +51,7 @@ def test_tone_just_inside_the_limits():
 
 @pytest.mark.parametrize("record, message", [
     (numpy.array([1.0, numpy.nan] * 64), "not a finite number"),
-    (numpy.zeros(8), "at least"),
+    (numpy.zeros(31), "at least"),
 ])
 def test_garbled_record_fails(record, message):
     with pytest.raises(ModelError, match=message):
@@ -66,3 +66,7 @@ def test_silent_record_fails():
 def test_slope_needs_two_osrs():
     with pytest.raises(ModelError, match="two different"):
         spectrum.noise_slope(tone(101, 0.5), 101, [8, 8])
+
+
+def test_shortest_record():
+    assert spectrum.power_spectrum(numpy.ones(32)).size == 17

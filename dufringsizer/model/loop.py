@@ -269,7 +269,7 @@ def _run(u_half, noise, k1, k2, k3, k4, k5, u5_shift, beta, output_gain, settlin
         stored = blocks.first_integrator_stored(o1, target, beta)
 
         # phi1: SAR conversion and QNS residue on the sampling pair
-        if abs(y) > 1.0:
+        if not abs(y) <= 1.0:  # counts a non-finite y too
             overloads += 1
         code = quantize(y, levels)
         v = (2.0 * code - units) / levels
