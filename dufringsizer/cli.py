@@ -42,8 +42,8 @@ def model(arguments):
           f"band {loop.band_hz / 1e6:.4g} MHz")
     print(f"coefficients  k1 {loop.k1:g}, k2 {loop.k2:g}, k3 {loop.k3:g}, k4 {loop.k4:g}, k5 {loop.k5:g}, "
           f"u at n{loop.u_instant:+g}, DAC1 gain {loop.dac1_gain:.4g}")
-    mark = "" if transfer.is_target(loop, derived) else f", not (1 - z^-1)^{loop.order}"
-    print(f"NTF           {transfer.text(derived.ntf)}{mark}")
+    mark = "that is" if transfer.is_target(loop, derived) else "not"
+    print(f"NTF           {transfer.text(derived.ntf)}, {mark} (1 - z^-1)^{loop.order}")
     print(f"STF           {transfer.text(derived.stf)}")
     print(f"input         {stimulus.amplitude_dbfs:g} dBFS at {result.fin_hz / 1e3:.2f} kHz (bin {result.fin_bin} "
           f"of {stimulus.samples}), seed {stimulus.seed}")

@@ -14,7 +14,7 @@ def test_model_defaults_print_sndr(capsys):
     assert cli.main(["model"]) == 0
     out = capsys.readouterr().out
     assert "OSR 16" in out and "-4.32 dBFS" in out
-    assert "NTF           -(z^-1 - 1)^3" in out
+    assert "NTF           1 - 3 z^-1 + 3 z^-2 - z^-3, that is (1 - z^-1)^3" in out
     sndr = float(out.split("SNDR")[1].split()[0])
     assert 89.0 < sndr < 93.0
 

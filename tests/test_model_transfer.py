@@ -61,7 +61,10 @@ def test_wrong_coefficients_fail_the_ntf_check(loop, changes, message):
 
 
 def test_text_writes_powers_of_z(loop):
-    assert transfer.text(transfer.derive(loop).ntf) == "-(z^-1 - 1)^3"
+    assert transfer.text(transfer.derive(loop).ntf) == "1 - 3 z^-1 + 3 z^-2 - z^-3"
+    assert transfer.text(transfer.derive(loop).stf) == "1 + 2 z^-1/2 - z^-1 - 2 z^-3/2 + z^-2"
+    assert transfer.text(transfer.derive(loop.replace(u_instant=0.0)).stf) == "1 + z^-1 - z^-2"
+    assert transfer.text(1 / (1 - h**2)) == "(1) / (1 - z^-1)"
 
 
 def test_taps_refuses_a_ratio():

@@ -86,11 +86,26 @@ def check_ntf(loop):
     return transfer
 
 
+def polynomial_text(expression):
+    polynomial = sympy.Poly(sympy.expand(expression), h)
+    terms = []
+    for (power,), coefficient in sorted(zip(polynomial.monoms(), polynomial.coeffs())):
+        magnitude = abs(coefficient)
+        delay = "" if power == 0 else f"z^-{sympy.Rational(power, 2)}"
+        factor = "" if magnitude == 1 and delay else f"{magnitude} "
+        terms.append(("-" if coefficient < 0 else "+", f"{factor}{delay}".strip()))
+    if not terms:
+        return "0"
+    first = ("-" if terms[0][0] == "-" else "") + terms[0][1]
+    return " ".join([first] + [f"{sign} {term}" for sign, term in terms[1:]])
+
+
 def text(expression):
-    """An expression in h written in powers of z^-1."""
-    zi = sympy.Symbol("z^-1")
-    rewritten = sympy.expand(expression).subs(h, sympy.sqrt(zi))
-    return str(sympy.factor(rewritten)).replace("**", "^")
+    """An expression in h written in ascending powers of z^-1, half periods as z^-1/2."""
+    numerator, denominator = sympy.fraction(sympy.together(sympy.expand(expression)))
+    if denominator.free_symbols:
+        return f"({polynomial_text(numerator)}) / ({polynomial_text(denominator)})"
+    return polynomial_text(numerator / denominator)
 
 
 def taps(expression):
