@@ -68,6 +68,8 @@ def dwa(loop):
         for switch in (True, False):
             values = [sndr(simulate(loop, Stimulus(dwa=switch, seed=seed, **mismatch))) for seed in SEEDS]
             rows.append((label, "on" if switch else "off", *(f"{value:.1f}" for value in values)))
+    values = [sndr(simulate(loop, Stimulus(qns_mismatch=0.01, seed=seed))) for seed in SEEDS]
+    rows.append(("QNS 1% alone", "-", *(f"{value:.1f}" for value in values)))
     for sigma in (0.01, 0.003, 0.001):
         values = [sndr(simulate(loop, Stimulus(dac2_mismatch=sigma, seed=seed))) for seed in SEEDS]
         rows.append((f"DAC2 {sigma * 100:g}% alone", "-", *(f"{value:.1f}" for value in values)))
@@ -97,6 +99,25 @@ def dac1_gain(loop, case):
         rows.append((label, f"{trial.dac1_gain:.4f}", f"{candidate.max_o1_fs:.3f}", f"{candidate.phi1_step_v:.3f}",
                      f"{candidate.worst_sqnr_db:.1f}"))
     return table(("capacitors", "DAC1 gain", "max |o1| FS", "phi1 step V", "worst SQNR dB"), rows)
+
+
+def amplitudes(loop):
+    rows = []
+    for amplitude in (-6.0, -4.32, -4.0, -3.5, -3.0, -2.0):
+        candidate = study.evaluate(loop, amplitude_dbfs=amplitude)
+        rows.append((f"{amplitude:g}", f"{candidate.phi1_step_v:.3f}", f"{candidate.step_fin_hz / 1e6:.2f}",
+                     f"{candidate.max_o2_fs:.3f}", f"{candidate.worst_sqnr_db:.1f}", candidate.overloads))
+    return table(("input dBFS", "phi1 step V", "at MHz", "max |o2| FS", "worst SQNR dB", "overloads"), rows)
+
+
+def stf_out_of_band(loop):
+    rows = []
+    for u_instant in (0.0, 0.5):
+        derived = transfer.derive(loop.replace(u_instant=u_instant))
+        gains = numpy.abs(derived.evaluate("stf", [loop.band_hz / loop.fs_hz, 0.25, 0.5]))
+        rows.append((f"n{u_instant:+g}", transfer.text(derived.stf),
+                     *(f"{20 * math.log10(gain):.1f}" for gain in gains)))
+    return table(("u at", "STF", "band edge dB", "fs/4 dB", "fs/2 dB"), rows)
 
 
 def coefficient_table(candidates, chosen):
@@ -135,6 +156,8 @@ def main(argv=None):
         f"## Loop at the defaults\n\nNTF = {transfer.text(derived.ntf)}, "
         f"STF = {transfer.text(derived.stf)}\n\n" + summary,
         "## Coefficient sweep\n\n" + coefficient_table(candidates, chosen),
+        "## Input amplitude\n\n" + amplitudes(loop),
+        "## STF out of band\n\n" + stf_out_of_band(loop),
         "## SQNR against the textbook estimate\n\n" + textbook(loop),
         "## In-band noise against OSR\n\n" + slopes(loop),
         "## DAC mismatch and DWA (SNDR dB)\n\n" + dwa(loop),

@@ -41,9 +41,12 @@ The Φ1 step here is |o1[n]| from the reset point, because the core output is ti
 ## Findings
 
 - A binary DAC2 limits the loop. Its errors enter at the second integrator, so only the first integrator shapes them. At 1% unit mismatch the loop reads 69.1 to 75.1 dB over five seeds, at 0.3% 79.3 to 84.6 dB and at 0.1% 86.8 to 89.2 dB. The second integrator of the next release must take this into account.
-- The dead zone costs far more than a linear settling error. A linear error of 0.1 to 5% costs at most 0.6 dB, because it acts as a small coefficient error. An output dead zone of 0.3 mV costs 6.6 dB and 1 mV costs 16.2 dB, because steps smaller than the dead zone are lost. The hand-sized cell's 0.45 mV summing-node residue is about 1.4 mV at the output (0.45 mV / β).
+- The dead zone costs far more than a linear settling error. A linear error of 0.1 to 5% costs at most 0.6 dB, because it acts as a small coefficient error. An output dead zone of 0.3 mV costs 6.6 dB and 1 mV costs 16.2 dB, because steps smaller than the dead zone are lost. The hand-sized cell's 0.45 mV summing-node residue (ringamp sizing notes) is about 1.4 mV at the output (0.45 mV / β).
 - A finite DC gain of 30 dB or more moves the SQNR by less than the ±0.5 dB scatter between tones. 20 dB costs 2.4 dB. In the loop the 55 dB gain row therefore matters through the dead zone and small-step loss that come with a low gain, not through the leak itself.
 - 60 uVrms of input-referred noise gives 78.3 dB, so the noise row and the 78 dB SNDR stretch row are about equally tight.
+- The 0.3 V step bound holds up to about -3.5 dBFS (0.295 V at the band edge). At -3 dBFS the step reaches 0.303 V, and at -2 dBFS the quantizer overloads.
+- Sampling u at the end of Φ1 raises the out-of-band STF to 9.5 dB at fs/4 and 14.0 dB at fs/2, where sampling at instant n gives 7.0 and 0 dB. Input content near fs/2 therefore reaches the quantizer 14 dB larger, and the input filtering must allow for that.
+- 1% QNS unit mismatch alone reads 89.0 to 91.1 dB over the five seeds, within the scatter of the ideal loop.
 - With Cs = 31 Cu, as the plan's first cut has it, each DAC1 unit moves 1/31 of Cs FS while the quantizer levels are 1/32 apart. The signal drops by 0.28 dB, and the input no longer cancels in o1, so the largest Φ1 step grows from 0.282 to 0.298 V. The noise budget should size Cs = 32 Cu. The case is tests/cases/loop_cs_31cu.toml.
 
 The later variant of the loop (Nahar and Khleaf, Delta-sigma ADC modulator for multibit data converters using passive adder entrenched second order noise shaping, §2 and §3) runs as `dufringsizer model --variant second_order_4bit`. It is read as two integrators without noise coupling and a 4-bit quantizer, at the paper's OSR of 18 and 20 MHz clock. It reads 71.2 dB at -4.32 dBFS. The paper's figures do not add up across its text and are context only.
@@ -57,6 +60,8 @@ The later variant of the loop (Nahar and Khleaf, Delta-sigma ADC modulator for m
 | Kernel outputs v, o1 and o2 equal the sympy transfers applied to u and q, sample by sample, within 1e-12 | test_simulation_equals_the_derived_transfers | passes |
 | Noise spectrum against \|NTF\|^2 Δ^2/12 in eight bands from fs/64 to fs/2, within 1 dB | test_noise_spectrum_follows_ntf | passes, within 0.6 dB |
 | In-band noise slope over OSR 8 to 64, -21.07 and -15.05 dB per doubling within 1 dB | test_noise_slope_against_osr | -21.02 and -15.19 at 100 kHz |
+| First integrator alone with a constant input: the output and the charge kept on Ci against hand figures for a finite gain of 40 dB, a 10% settling error and a dead zone | test_finite_gain_against_hand_figures, test_settling_error_against_hand_figures, test_dead_zone_against_hand_figures | passes |
+| QNS rotation with 5% capacitor mismatch against a second loop written from the paper's five states, sample by sample | test_qns_rotation_against_the_paper_states | equal |
 | Mean SQNR of four tones against the textbook 90.45 dB within 1 dB | test_sqnr_against_textbook | 90.31 to 90.95 dB |
 | DWA at least 20 dB above no DWA for every seed 1 to 5 at 1% DAC1 mismatch, at least 10 dB with every capacitor at 1% | test_dwa_beats_no_dwa_* | smallest margins 23.1 and 11.6 dB |
 | 60 uVrms input noise against the hand figure of -82.7 dBFS in band, 1 mV offset against the mean output | test_input_noise_against_hand_figure, test_offset_against_hand_figure | passes |
@@ -67,7 +72,7 @@ The spectrum uses a Kaiser window with β = 20. Its leakage is below -166 dB bey
 
 ## Performance
 
-`make model-benchmark` ran the whole model (input, kernel with DWA and 1% DAC1 mismatch, 2^16 samples) at 3.5 M samples/s on one thread of the 2.0 GHz Xeon of the development machine. The first call in a process compiles the kernel, or loads it from numba's cache, in about 3 s.
+`make model-benchmark` ran the whole model (input, kernel with DWA and 1% DAC1 mismatch, 2^16 samples) at 2.8 to 3.5 M samples/s over five runs on one thread of the 2.0 GHz Xeon of the development machine, depending on the load from other jobs. The first call in a process compiles the kernel, or loads it from numba's cache, in about 3 s.
 
 ## What the model leaves out
 
