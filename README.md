@@ -45,4 +45,4 @@ The specification is locked in signoff/integrator1.limits.toml, which signoff/in
 - `dufringsizer model` takes the loop from the [loop] section of design/integrator1.toml, with options for OSR, amplitude, input frequency, DWA, mismatch, seed, sample count and the first integrator's non-idealities, and `--plot` writes the spectrum. `make coefficients` reruns the coefficient study and writes the [loop] section, and `make model-report` regenerates doc/model/figures.md and its plots.
 - `make model-benchmark` measured 2.8 to 3.5 M samples/s over five runs for 2^16 samples on one thread of the 2.0 GHz Xeon of the development machine. The kernel is compiled by numba.
 - `make sizing` reruns the ring-amplifier sizing benches at the eleven points of doc/ringamp_sizing.md (about 1 minute with 3 workers). `make schematic` writes the sizes of design/integrator1.toml into xschem/ringamp.sch, and `make netlist` refuses a schematic that disagrees with the design file.
-- CI (.ci/run) installs the virtual environment, builds every view, runs `make test`, then runs `signoff run signoff/integrator1.toml` whole and fails unless the verdict is PASS or OPEN. A run of .ci/run on a clean clone with an empty HOME took 108 s on the 8-core development machine, of which the tests took 38 s, signoff about 20 s (DRC 15 s) and the package installation (numba, sympy and matplotlib among them) most of the rest.
+- CI (.ci/run) installs the virtual environment, builds every view, runs `make test`, then runs `signoff run signoff/integrator1.toml` whole and fails unless the verdict is PASS or OPEN. A run of .ci/run on a clean clone with an empty HOME took 108 to 128 s over two runs on the 8-core development machine, of which the tests took 38 to 47 s, signoff about 20 s (DRC 15 s) and the package installation (numba, sympy and matplotlib among them) most of the rest.
