@@ -88,15 +88,7 @@ def coefficients(arguments):
     if arguments.plot:
         from dufringsizer.model import plot
 
-        rows = []
-        for candidate in candidates:
-            if candidate.k1 != chosen.k1:
-                continue
-            trial = loop.replace(k1=candidate.k1, k2=1.0 / candidate.k1, k5=candidate.k5,
-                                 u_instant=candidate.u_instant)
-            figures = study.profile(trial)
-            rows.append((f"k5 {candidate.k5:g}, u at n{candidate.u_instant:+g}",
-                         [item["fin_hz"] for item in figures], [item["phi1_step_v"] for item in figures]))
+        rows = study.step_profiles(loop, candidates, chosen)
         plot.step_png(rows, arguments.plot, f"k1 = {chosen.k1:g}, {study.AMPLITUDE_DBFS} dBFS input",
                       study.STEP_LIMIT_V)
         print(f"plot written to {arguments.plot}")

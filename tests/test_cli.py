@@ -60,6 +60,8 @@ def test_coefficients_write(tmp_path, capsys):
     path = tmp_path / "integrator1.toml"
     shutil.copy(ROOT / "design" / "integrator1.toml", path)
     text = path.read_text()
-    assert cli.main(["coefficients", "--config", str(path), "--write"]) == 0
+    png = tmp_path / "step.png"
+    assert cli.main(["coefficients", "--config", str(path), "--write", "--plot", str(png)]) == 0
     assert "*" in capsys.readouterr().out
     assert path.read_text() == text
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

@@ -105,9 +105,10 @@ def test_tones_cover_the_band(loop):
 
 # DESIGN FILE
 def test_committed_loop_is_the_choice(loop):
-    chosen = study.choose(study.sweep(loop))
+    candidates = study.sweep(loop)
+    chosen = study.choose(candidates)
     assert (loop.k1, loop.k2, loop.k5, loop.u_instant) == (chosen.k1, 1.0 / chosen.k1, chosen.k5, chosen.u_instant)
-    assert loop.reason == study.reason(chosen, study.sweep(loop))
+    assert loop.reason == study.reason(chosen, candidates)
 
 
 def test_write_replaces_only_the_loop(tmp_path, loop):

@@ -265,7 +265,7 @@ def test_swings_report(loop):
     # the largest change 0.35 FS = 0.42 V
     series = numpy.array([0.1, -0.25, 0.05])
     result = loop_module.Result(loop, Stimulus(), FirstIntegrator(), 239, series, series * 2, series,
-                                -series, series, 0)
+                                -series, 0)
     swings = result.swings()
     assert swings["phi1_step_v"] == pytest.approx(0.3)
     assert swings["o1_change_v"] == pytest.approx(0.42)

@@ -89,6 +89,19 @@ def sweep(loop, k1_values=K1_VALUES, k5_values=K5_VALUES, u_instants=U_INSTANT_V
     return candidates
 
 
+def step_profiles(loop, candidates, chosen):
+    """Largest phi1 step against input frequency for each candidate at the chosen k1."""
+    rows = []
+    for candidate in candidates:
+        if candidate.k1 != chosen.k1:
+            continue
+        trial = loop.replace(k1=candidate.k1, k2=1.0 / candidate.k1, k5=candidate.k5, u_instant=candidate.u_instant)
+        figures = profile(trial)
+        rows.append((f"k5 {candidate.k5:g}, u at n{candidate.u_instant:+g}", [item["fin_hz"] for item in figures],
+                     [item["phi1_step_v"] for item in figures]))
+    return rows
+
+
 def misses(candidate):
     """The bounds that a candidate misses, empty when it meets them all."""
     found = []

@@ -166,7 +166,6 @@ class Result:
     y: numpy.ndarray  # quantizer input
     o1: numpy.ndarray  # first integrator output at the end of phi1
     o2: numpy.ndarray  # second integrator output at the end of phi2
-    u: numpy.ndarray  # input at instant n
     overloads: int
 
     @property
@@ -354,4 +353,4 @@ def simulate(loop, stimulus=Stimulus(), integrator=FirstIntegrator(), allow_over
     if overloads and not allow_overload:
         raise ModelError(f"the quantizer overloads at {overloads} of {samples} samples "
                          f"({stimulus.amplitude_dbfs} dBFS at {stimulus.fin_hz:g} Hz)")
-    return Result(loop, stimulus, integrator, bin_, v, y, o1, o2, u_half[1:2 * samples + 1:2], overloads)
+    return Result(loop, stimulus, integrator, bin_, v, y, o1, o2, overloads)

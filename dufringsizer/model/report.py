@@ -172,14 +172,7 @@ def main(argv=None):
     mismatched = simulate(loop, Stimulus(mismatch=0.01, dwa=False))
     plot.spectrum_png(mismatched, derived, out / "spectrum_no_dwa.png",
                       f"1% DAC1 mismatch without DWA, SNDR {sndr(mismatched):.1f} dB")
-    rows = []
-    for candidate in candidates:
-        if candidate.k1 != chosen.k1:
-            continue
-        trial = loop.replace(k5=candidate.k5, u_instant=candidate.u_instant)
-        figures = study.profile(trial)
-        rows.append((f"k5 {candidate.k5:g}, u at n{candidate.u_instant:+g}", [item["fin_hz"] for item in figures],
-                     numpy.array([item["phi1_step_v"] for item in figures])))
+    rows = study.step_profiles(loop, candidates, chosen)
     plot.step_png(rows, out / "phi1_step.png", f"k1 = {chosen.k1:g}, -4.32 dBFS input", study.STEP_LIMIT_V)
     print(f"figures and plots written to {out}")
 
