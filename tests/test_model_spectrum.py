@@ -20,7 +20,8 @@ def test_tone_power():
 def test_white_noise_power_in_band():
     # white noise of variance s^2 leaves s^2 / OSR in the band
     noise = numpy.random.default_rng(5).normal(0.0, 1e-3, SAMPLES)
-    assert spectrum.band_noise(noise, 8) == pytest.approx(1e-6 / 8, rel=0.1)
+    power = spectrum.power_spectrum(noise)
+    assert power[:spectrum.band_edge(SAMPLES, 8) + 1].sum() == pytest.approx(1e-6 / 8, rel=0.1)
 
 
 def test_sndr_against_hand_figure():

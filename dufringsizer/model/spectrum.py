@@ -51,12 +51,6 @@ def in_band(x, fin_bin, osr):
     }
 
 
-def band_noise(x, osr):
-    """In-band power of a record without a tone, DC lobe left out."""
-    power = power_spectrum(x)
-    return float(power[LOBE_BINS + 1:band_edge(len(x), osr) + 1].sum())
-
-
 def noise_slope(x, fin_bin, osrs):
     """Least-squares slope of the in-band noise in dB per doubling of OSR."""
     if len(osrs) < 2 or len(set(osrs)) != len(osrs):

@@ -9,7 +9,6 @@ from dufringsizer.model.loop import ModelError
 # h is a delay of half a period, so z^-1 = h^2 and the u sampling instant of the
 # k5 branch can sit between two instants n.
 h = sympy.Symbol("h")
-z = sympy.Symbol("z")
 U, Q = sympy.symbols("U Q")
 
 
