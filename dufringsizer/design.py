@@ -1,4 +1,5 @@
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -28,7 +29,12 @@ RINGAMP = {
     "c_c": "cmim",
 }
 
+# CAPACITORS OF THE FIRST INTEGRATOR, ONE HALF, WRITTEN BY dufringsizer budget
+# cu is one DAC1 unit; C_C stays in [ringamp] as c_c.
+CAPACITORS = {"cs": "cmim", "cu": "cmim", "ci": "cmim"}
+
 SECTIONS = {"ringamp": RINGAMP}
+OPTIONAL_SECTIONS = {"capacitors": CAPACITORS}
 
 
 class DesignError(ValueError):
@@ -94,6 +100,38 @@ def read_toml(path, what="design file", error_class=DesignError):
         raise error_class(f"{path} is not valid TOML: {error}") from None
 
 
+ANY_HEADER = re.compile(r"^\s*\[")
+
+
+def replace_section(text, name, section, label):
+    """Text with the [name] table (and its label line just above) replaced by section, or appended.
+
+    section is a list of lines that starts with label. The label and the
+    comments between it and the header are replaced with the table; blank
+    lines and comments just above the next table belong to that table.
+    """
+    header = re.compile(rf"^\s*\[\s*{re.escape(name)}\s*\]\s*(#.*)?$")
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if header.match(line)]
+    if len(starts) > 1:
+        raise DesignError(f"the design file has {len(starts)} [{name}] tables")
+    if starts:
+        start = starts[0]
+        end = next((i for i in range(start + 1, len(lines)) if ANY_HEADER.match(lines[i])), len(lines))
+        while end > start + 1 and (not lines[end - 1].strip() or lines[end - 1].lstrip().startswith("#")):
+            end -= 1
+        # the label and any comments between it and the header belong to this table
+        above = start
+        while above > 0 and lines[above - 1].lstrip().startswith("#"):
+            above -= 1
+        if label in lines[above:start]:
+            start = lines.index(label, above, start)
+        lines[start:end] = section
+    else:
+        lines += ([""] if lines else []) + section
+    return "\n".join(lines) + "\n"
+
+
 def load(path):
     """Read a design file and check every section that the tool knows."""
     data = read_toml(path)
@@ -102,4 +140,7 @@ def load(path):
         if name not in data:
             raise DesignError(f"{path} has no [{name}] section")
         design[name] = _section(path, name, entries, data[name])
+    for name, entries in OPTIONAL_SECTIONS.items():
+        if name in data:
+            design[name] = _section(path, name, entries, data[name])
     return design

@@ -1,12 +1,12 @@
 import itertools
 import json
-import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
+from dufringsizer import design
 from dufringsizer.model import spectrum
 from dufringsizer.model.loop import ModelError, Stimulus, check_loop, simulate
 
@@ -146,8 +146,6 @@ def reason(chosen, candidates):
 
 # DESIGN FILE
 LABEL = "# LOOP, WRITTEN BY dufringsizer coefficients"
-LOOP_HEADER = re.compile(r"^\s*\[\s*loop\s*\]\s*(#.*)?$")
-ANY_HEADER = re.compile(r"^\s*\[")
 
 
 def loop_section(loop, why):
@@ -174,23 +172,10 @@ def loop_section(loop, why):
 def write(path, loop, why):
     """Replace the [loop] table of a design file, or append one, and read it back."""
     path = Path(path)
-    lines = path.read_text().splitlines()
-    starts = [index for index, line in enumerate(lines) if LOOP_HEADER.match(line)]
-    if len(starts) > 1:
-        raise ModelError(f"{path} has {len(starts)} [loop] tables")
-    section = loop_section(loop, why)
-    if starts:
-        start = starts[0]
-        end = next((i for i in range(start + 1, len(lines)) if ANY_HEADER.match(lines[i])), len(lines))
-        # blank lines and comments just above the next table belong to that table
-        while end > start + 1 and (not lines[end - 1].strip() or lines[end - 1].lstrip().startswith("#")):
-            end -= 1
-        if start > 0 and lines[start - 1] == LABEL:
-            start -= 1
-        lines[start:end] = section
-    else:
-        lines += ([""] if lines else []) + section
-    text = "\n".join(lines) + "\n"
+    try:
+        text = design.replace_section(path.read_text(), "loop", loop_section(loop, why), LABEL)
+    except design.DesignError as error:
+        raise ModelError(f"{path}: {error}") from None
 
     try:
         table = tomllib.loads(text)["loop"]
