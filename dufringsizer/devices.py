@@ -46,3 +46,36 @@ def mos_fingers(w, l, finger_max=FINGER_MAX_UM):
     w_finger = round(w / ng / GRID_UM) * GRID_UM
     check_lv(w_finger, l)
     return ng, round(w_finger, 3)
+
+
+# CAP_CMIM
+# The kit's cmim_core model (capacitors_mod.lib): an area term scaled by the
+# cornerCAP factor and a perimeter term that the corner leaves alone.
+CMIM_AREA_F_PER_UM2 = 1.5e-15
+CMIM_PERIMETER_F_PER_UM = 40e-18
+CMIM_CORNERS = {"cap_typ": 1.0, "cap_bcs": 0.9, "cap_wcs": 1.1}
+CMIM_RANGE_UM = (7.0, 75.0)  # drawn side of one capacitor
+
+
+def cmim_capacitance(w, l, corner="cap_typ"):
+    """Capacitance in F of one cap_cmim of w by l um at a cornerCAP corner."""
+    w = _number("cap_cmim w", w)
+    l = _number("cap_cmim l", l)
+    if corner not in CMIM_CORNERS:
+        raise DeviceError(f"unknown cornerCAP corner {corner!r}")
+    return CMIM_CORNERS[corner] * CMIM_AREA_F_PER_UM2 * w * l + CMIM_PERIMETER_F_PER_UM * 2 * (w + l)
+
+
+def cmim_square(capacitance):
+    """Side in um, on the layout grid, of the smallest square cap_cmim of at least capacitance (F) at typ."""
+    if isinstance(capacitance, bool) or not isinstance(capacitance, (int, float)) or not math.isfinite(capacitance) \
+            or capacitance <= 0:
+        raise DeviceError(f"capacitance must be a positive number in F, got {capacitance!r}")
+    a, b = CMIM_AREA_F_PER_UM2, 4 * CMIM_PERIMETER_F_PER_UM
+    side = (-b + math.sqrt(b * b + 4 * a * capacitance)) / (2 * a)
+    side = math.ceil(side / GRID_UM - 1e-6) * GRID_UM
+    low, high = CMIM_RANGE_UM
+    if side < low or side > high:
+        raise DeviceError(f"a square cap_cmim of {capacitance * 1e12:.3f} pF needs a side of {side:.3f} um, "
+                          f"outside {low:g} to {high:g} um")
+    return round(side, 3)
