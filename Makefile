@@ -9,7 +9,7 @@ CONFIG := signoff/integrator1.toml
 PRIMITIVES := prim_nmos prim_pmos prim_taps prim_rppd prim_cmim
 
 .PHONY: all venv model coefficients model-report model-benchmark schematic netlist layout build signoff \
-        sizing cm-drift test clean
+        sizing cm-drift budget ktc-check budget-trnoise budget-report test clean
 
 all: build signoff
 
@@ -62,6 +62,21 @@ cm-drift: netlist
 	cd build/cm_drift && ngspice -b ringamp_cm_drift.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	test "$$(grep -c '^error_40_mv' build/cm_drift/run.log)" -eq 3
 	grep -E "^(qinj|drift|error|residue|core)" build/cm_drift/run.log
+
+# NOISE BUDGET
+budget: netlist
+	$(PYTHON) -m dufringsizer.cli budget
+	$(PYTHON) -m dufringsizer.schematic
+
+ktc-check: venv
+	$(PYTHON) -m dufringsizer.budget.ktc
+
+budget-trnoise: netlist
+	$(PYTHON) -m dufringsizer.budget.trnoise --point tt_27
+	$(PYTHON) -m dufringsizer.budget.trnoise --point ss_125
+
+budget-report: venv
+	$(PYTHON) -m dufringsizer.budget.figures
 
 test: venv
 	$(PYTHON) -m pytest -q

@@ -1,4 +1,5 @@
 import argparse
+import datetime
 import math
 import sys
 from pathlib import Path
@@ -98,6 +99,49 @@ def coefficients(arguments):
     return 0
 
 
+# NOISE BUDGET
+def budget(arguments):
+    from dufringsizer import design as design_file
+    from dufringsizer import schematic
+    from dufringsizer.budget import report, sizing
+    from dufringsizer.model import load_loop
+
+    data = design_file.load(arguments.config)
+    loop = load_loop(arguments.config)
+    loop_values = {"bits": loop.bits, "osr": loop.osr, "k1": loop.k1, "dac1_gain": loop.dac1_gain}
+    limit = report.noise_limit()
+    start = report.from_design(data)
+    if start is None:
+        c_c = data["ringamp"]["c_c"]
+        start = sizing.from_values(*FIRST_CUT_PF, loop_values)
+        start = type(start)(start.cs_w, start.cu_w, start.ci_w, c_c["w"], c_c["l"])
+    netlist_text = schematic.netlist().read_text()
+    chosen, rounds = sizing.size(start, data, netlist_text, loop_values, rounds=arguments.rounds,
+                                 workers=arguments.workers)
+    print()
+    print(f"chosen: {sizing.describe(chosen.capacitors)}, {sizing.capacitance_a_half(chosen.capacitors) * 1e12:.2f} "
+          f"pF a half")
+    print(report.table(chosen, limit))
+    print()
+    print(report.points_table(chosen))
+    seconds = max(max(row.values()) for row in chosen.seconds_per_deck.values())
+    print(f"\nslowest deck {seconds:.2f} s; {len(rounds)} rounds of {len(chosen.lines)} points")
+    report.record(chosen, sizing.benches.BUILD / "budget.json")
+    meets_target = chosen.worst_uvrms <= sizing.SIZING_TARGET_UVRMS
+    today = datetime.date.today().isoformat()
+    why = (f"Sized to {sizing.SIZING_TARGET_UVRMS:g} uVrms at the worst point on the static .noise lines: "
+           f"{chosen.worst} reads {chosen.worst_uvrms:.1f} uVrms"
+           + ("" if meets_target else ", which misses the sizing target")
+           + f" (dufringsizer budget, {today}; the noise budget notes hold the transient comparison).")
+    if arguments.write:
+        report.write(arguments.config, chosen.capacitors, why)
+        print(f"[capacitors] and [ringamp] c_c written to {arguments.config}")
+    return 0 if sizing.passes(chosen, limit) else 1
+
+
+FIRST_CUT_PF = (4.0, 5.0)  # Cs and C_C of the architecture's first cut, when the design has no sizes yet
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dufringsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -128,12 +172,22 @@ def main(argv=None):
     choose.add_argument("--plot", type=Path, help="write the phi1 step over the band to this PNG")
     choose.set_defaults(handler=coefficients)
 
+    noise = commands.add_parser("budget", help="size Cs, Cu, Ci and C_C from the noise budget at nine points")
+    noise.add_argument("--config", type=Path, default=DESIGN, help="design file")
+    noise.add_argument("--write", action=argparse.BooleanOptionalAction, default=True,
+                       help="write the sizes into --config")
+    noise.add_argument("--rounds", type=int, default=4, help="most measurement rounds")
+    noise.add_argument("--workers", type=int, help="parallel ngspice runs, default the core count")
+    noise.set_defaults(handler=budget)
+
     arguments = parser.parse_args(argv)
+    from dufringsizer.budget import BenchError
+    from dufringsizer.design import DesignError
     from dufringsizer.model import ModelError
 
     try:
         return arguments.handler(arguments)
-    except ModelError as error:
+    except (ModelError, BenchError, DesignError) as error:
         print(f"dufringsizer: {error}", file=sys.stderr)
         return 2
 

@@ -1,0 +1,68 @@
+* noise budget, second simulation: one reset and one amplify phase with the
+* budget's trnoise sources, at one point and one seed
+* ngspice makes no device noise in .tran, so the include file stands for it:
+* a source in series with each Cs, DAC1 and Cp bottom plate, sampled every
+* half period, and a white source at each core input. The switch sources'
+* sample times fall on multiples of 10 ns: the reset and the phi2e switches
+* open at 10 ns and Ci's output side opens at 20 ns. A 0.15 V step on each Cs bottom plate makes
+* the amplifier slew and settle as in the step bench. Switches outside the
+* cell are ideal bench elements.
+.lib cornerMOSlv.lib @MOS@
+.lib cornerRES.lib @RES@
+.lib cornerCAP.lib @CAP@
+.temp @TEMP@
+.include @NETLIST@
+.include @SOURCES@
+.options reltol=1e-4 method=gear
+
+vdd vdd 0 1.2
+vcm vcm 0 0.6
+vphir phir 0 pwl(0 1.2 9.9n 1.2 10.0n 0)
+vphi2e phi2e 0 pwl(0 1.2 10.0n 1.2 10.1n 0)
+vphi1 phi1 0 pwl(0 0 10.3n 0 10.4n 1.2 19.95n 1.2 20.05n 0)
+
+xdut sump sumn outp outn phir vdd 0 ap an ccp ccn rsp rsn ringamp_probed
+vrsp rsp ap 0
+vrsn rsn an 0
+
+* CS BOTTOM PLATES: A 0.15 V STEP EACH, IN PHI1
+vbsp bsp 0 pwl(0 0.75 10.3n 0.75 10.4n 0.6)
+vbsn bsn 0 pwl(0 0.45 10.3n 0.45 10.4n 0.6)
+xcsp csbp sump cap_cmim w=@CS_W@u l=@CS_W@u
+xcsn csbn sumn cap_cmim w=@CS_W@u l=@CS_W@u
+
+* DAC1 BOTTOM PLATES AT VCM IN BOTH PHASES, AND THE PARASITIC
+xcup cubp sump cap_cmim w=@CU_W@u l=@CU_W@u m=31
+xcun cubn sumn cap_cmim w=@CU_W@u l=@CU_W@u m=31
+vbup bup vcm 0
+vbun bun vcm 0
+cpp sump cpbp @CP@
+cpn sumn cpbn @CP@
+
+* INTEGRATING CAPACITORS, RESET IN PHI2, AND THE LOAD
+xcip cip sump cap_cmim w=@CI_W@u l=@CI_W@u
+xcin cin sumn cap_cmim w=@CI_W@u l=@CI_W@u
+s2p sump vcm phi2e 0 switch
+s2n sumn vcm phi2e 0 switch
+s1p cip outp phi1 0 switch
+s1n cin outn phi1 0 switch
+shp cip vcm phir 0 switch
+shn cin vcm phir 0 switch
+clp outp 0 @LOAD@
+cln outn 0 @LOAD@
+.model switch sw vt=0.6 vh=0.1 ron=1 roff=1e13
+
+.control
+set num_threads=1
+set rndseed=@SEED@
+tran 10p 20.5n
+let vcip = v(cip)-v(sump)
+let vcin = v(cin)-v(sumn)
+let vsum = v(sump)-v(sumn)
+meas tran ci_p find vcip at=19.9n
+meas tran ci_n find vcin at=19.9n
+meas tran sum_d find vsum at=19.9n
+let ci_d = ci_p-ci_n
+print ci_d sum_d
+.endc
+.end

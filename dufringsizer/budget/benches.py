@@ -1,0 +1,301 @@
+"""ngspice runs of the noise budget: switch networks, the static phi1 case and the reset case.
+
+Each run is one deck in its own folder under build/budget, with the kit's
+.spiceinit beside it, one thread, and a figure list that must be complete.
+"""
+import concurrent.futures
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from dufringsizer import ringamp
+from dufringsizer.devices import cmim_capacitance, mos_fingers
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+BENCHES = ROOT / "benches" / "budget"
+BUILD = ROOT / "build" / "budget"
+
+# The nine points of the specification: MOS, resistor and capacitor corners in step.
+POINTS = ringamp.POINTS[:9]
+
+F_REFERENCE_HZ = 1e6  # in-band frequency of the measured transfers
+FS_HZ = 50e6
+CP_F = 0.3e-12  # wiring and switch junctions on each summing node until extraction, as in the step bench
+LOAD_F = ringamp.LOAD_PF * 1e-12
+HOLD_MV = 1.0  # a DC-only inductor must hold its two ends within this
+OUTPUT_RANGE_V = (0.3, 0.9)  # rest point of the core output
+STAGE1_RANGE_UA = (5.0, 2000.0)
+
+# REFERENCE SWITCHES
+# The excess F of a switch network is a ratio that does not depend on the
+# switch width; these widths only make each network settle well within a phase.
+# The integrator sizing sets the real ones.
+SWITCHES = {
+    "in_n": 10.0, "in_p": 20.0,  # input transmission gate
+    "vcm_n": 5.0, "vcm_p": 10.0,  # vcm transmission gate
+    "refp": 1.0, "refn": 0.5,  # DAC1 unit switches to vrefp (pMOS) and vrefn (nMOS)
+    "sum": 10.0,  # summing-node switch to vcm (phi2e)
+}
+SWITCH_L_UM = 0.13
+
+SWITCH_FIGURES = ["c_cs", "c_cu", "c_cc", "v2_in_lo", "v2_in_mid", "v2_in_hi", "v2_vcm",
+                  "v2_refp", "v2_refn", "v2_sum", "v2_rst"]
+PHI1_FIGURES = ["out_p", "out_n", "hold_p_mv", "hold_n_mv", "sum_p", "sum_n", "i1_p_ua", "i1_n_ua",
+                "supply_ua", "h_in", "h_cc", "h_q", "core_density_v2hz"]
+# white region of the core's input-referred noise, above the flicker corner and below the
+# frequencies where the loop's transfer has fallen away
+CORE_BAND_HZ = (25e6, 400e6)
+RESET_FIGURES = ["rest_p", "rest_n", "hold_p_mv", "hold_n_mv", "release_hold_p_mv", "i1_p_ua", "i1_n_ua",
+                 "c_release"]
+
+BenchError = ringamp.BenchError
+
+
+@dataclass(frozen=True)
+class Capacitors:
+    """Drawn cap_cmim sides in um: Cs, one DAC1 unit Cu and Ci square, C_C as drawn in the ring amplifier."""
+    cs_w: float
+    cu_w: float
+    ci_w: float
+    cc_w: float
+    cc_l: float
+
+    def at(self, cap_corner):
+        """Capacitances in F at a cornerCAP corner."""
+        return {
+            "cs": cmim_capacitance(self.cs_w, self.cs_w, cap_corner),
+            "cu": cmim_capacitance(self.cu_w, self.cu_w, cap_corner),
+            "ci": cmim_capacitance(self.ci_w, self.ci_w, cap_corner),
+            "cc": cmim_capacitance(self.cc_w, self.cc_l, cap_corner),
+        }
+
+
+# NETLIST
+PROBES = (
+    ("XCCP ap inp ", "XCCP ccp inp "),
+    ("XCCN an inn ", "XCCN ccn inn "),
+    ("XMRP outp phir ap ", "XMRP outp phir rsp "),
+    ("XMRN outn phir an ", "XMRN outn phir rsn "),
+)
+HEADER = ".subckt ringamp inp inn outp outn phir vdd vss"
+
+
+def probed_netlist(text, capacitors):
+    """The ring-amplifier cell with its core inputs and the C_C and reset-switch ends as ports.
+
+    The bench puts a source between each pair, zero volts in the static
+    benches and trnoise in the transient. C_C is drawn at the size asked for.
+    """
+    lines = text.splitlines()
+    headers = [i for i, line in enumerate(lines) if line.strip() == HEADER]
+    if len(headers) != 1:
+        raise BenchError(f"the ring-amplifier netlist must hold one '{HEADER}', found {len(headers)}")
+    lines[headers[0]] = HEADER.replace("ringamp ", "ringamp_probed ") + " ap an ccp ccn rsp rsn"
+    for old, new in PROBES:
+        found = [i for i, line in enumerate(lines) if line.startswith(old)]
+        if len(found) != 1:
+            raise BenchError(f"the ring-amplifier netlist must hold one line starting '{old.strip()}', "
+                             f"found {len(found)}")
+        line = lines[found[0]].replace(old, new, 1)
+        if new.startswith("XCC"):
+            line, count = re.subn(r"w=\S+ l=\S+", f"w={capacitors.cc_w:g}u l={capacitors.cc_l:g}u", line)
+            if count != 1 or "cap_cmim" not in line:
+                raise BenchError(f"C_C is not a cap_cmim with w and l: {lines[found[0]]}")
+        lines[found[0]] = line
+    return "\n".join(lines) + "\n"
+
+
+# DECKS
+def _switch_tokens():
+    tokens = {}
+    for name, width in SWITCHES.items():
+        ng, finger = mos_fingers(width, SWITCH_L_UM)
+        key = name.upper()
+        tokens[f"@{key}_W@"] = f"{ng * finger:g}"
+        tokens[f"@{key}_NG@"] = str(ng)
+    return tokens
+
+
+def tokens(point, capacitors, design):
+    name, mos, res, cap, temp = point
+    reset = design["ringamp"]["mn_reset"]
+    ng, finger = mos_fingers(reset["w"], reset["l"])
+    values = {
+        "@MOS@": mos, "@RES@": res, "@CAP@": cap, "@TEMP@": str(temp),
+        "@NETLIST@": "ringamp_probed.spice",
+        "@CS_W@": f"{capacitors.cs_w:g}", "@CU_W@": f"{capacitors.cu_w:g}", "@CI_W@": f"{capacitors.ci_w:g}",
+        "@CC_W@": f"{capacitors.cc_w:g}", "@CC_L@": f"{capacitors.cc_l:g}",
+        "@CP@": f"{CP_F:g}", "@LOAD@": f"{LOAD_F:g}",
+        "@FREF@": f"{F_REFERENCE_HZ:g}", "@FRELEASE@": f"{FS_HZ:g}",
+        "@CORE_FROM@": f"{CORE_BAND_HZ[0]:g}", "@CORE_TO@": f"{CORE_BAND_HZ[1]:g}",
+        "@RST_W@": f"{ng * finger:g}", "@RST_L@": f"{reset['l']:g}", "@RST_NG@": str(ng),
+    }
+    values.update(_switch_tokens())
+    return values
+
+
+def write_deck(template, values, folder):
+    text = (BENCHES / template).read_text()
+    for token, value in values.items():
+        text = text.replace(token, value)
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise BenchError(f"{template} still holds {', '.join(sorted(set(left)))}")
+    (folder / template).write_text(text)
+
+
+def run_deck(folder, template, names):
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    start = time.monotonic()
+    run = subprocess.run(["ngspice", "-b", template], cwd=folder, env=environment, capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    log = run.stdout + run.stderr
+    (folder / (Path(template).stem + ".log")).write_text(log)
+    if run.returncode != 0:
+        raise BenchError(f"{folder.name} {template}: ngspice exited with {run.returncode}")
+    try:
+        figures = ringamp.parse_figures(log, names)
+    except BenchError as error:
+        raise BenchError(f"{folder.name} {template}: {error}") from None
+    return figures, seconds
+
+
+# RAW FILES
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file of real values, by name."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path} is not an ngspice ASCII raw file") from None
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) < 2:
+            raise BenchError(f"{path}: unreadable variable line {line!r}")
+        names.append(fields[1])
+    numbers = " ".join(lines[values_at:]).split()
+    if len(numbers) != points * (count + 1) or points < 2:
+        raise BenchError(f"{path} holds {len(numbers)} numbers, not {points} points of {count} variables")
+    try:
+        table = numpy.array(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise BenchError(f"{path} holds a value that is not a number") from None
+    if not numpy.all(numpy.isfinite(table)):
+        raise BenchError(f"{path} holds a value that is not finite")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def cds_weight(frequency, fs=FS_HZ):
+    """Weight of the reset's correlated double sampling, half a period apart, capped at 1.
+
+    Below about fs/3 the sample on C_C and the amplify sample share their noise
+    and it cancels as 4 sin^2(pi f / 2 fs); above, each configuration's noise
+    is counted once, in its own line.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    return numpy.where(frequency >= fs / 3, 1.0, 4 * numpy.sin(numpy.pi * frequency / (2 * fs)) ** 2)
+
+
+def integrate(frequency, density):
+    """Integral of a density squared (V^2/Hz) over frequency, trapezoidal on the deck's grid."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    density = numpy.asarray(density, dtype=float)
+    if frequency.size < 2 or numpy.any(numpy.diff(frequency) <= 0):
+        raise BenchError("a noise spectrum needs a rising frequency grid")
+    power = density ** 2
+    return float(numpy.sum(0.5 * (power[1:] + power[:-1]) * numpy.diff(frequency)))
+
+
+def device_totals(vectors):
+    """Per-device output noise densities, leaving out each device's sub-sources."""
+    names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    return {name[len("onoise_"):]: vectors[name] for name in names
+            if not any(name != other and name.startswith(other + "_") for other in names)}
+
+
+CMFB = re.compile(r"\.xdut\.xr[sf][pn]\[")
+
+
+def split_noise(path, fs=FS_HZ):
+    """Weighted output noise power of a raw file: total, CMFB resistors, and the rest."""
+    vectors = read_raw(path)
+    if "frequency" not in vectors or "onoise_spectrum" not in vectors:
+        raise BenchError(f"{path} holds no noise spectrum")
+    frequency = vectors["frequency"]
+    weight = numpy.sqrt(cds_weight(frequency, fs))
+    total = integrate(frequency, vectors["onoise_spectrum"] * weight)
+    devices = device_totals(vectors)
+    if not devices:
+        raise BenchError(f"{path} holds no device noise; the deck must ask for a summary")
+    parts = {name: integrate(frequency, density * weight) for name, density in devices.items()}
+    summed = sum(parts.values())
+    if abs(summed - total) > 0.01 * total:
+        raise BenchError(f"{path}: device noise adds up to {summed:.4g} V^2 against a total of {total:.4g} V^2")
+    cmfb = sum(value for name, value in parts.items() if CMFB.search("." + name))
+    return {"total": total, "cmfb": cmfb, "rest": total - cmfb,
+            "unweighted": integrate(frequency, vectors["onoise_spectrum"])}
+
+
+# ONE POINT
+def _check_range(where, value, low, high):
+    if not low <= value <= high:
+        raise BenchError(f"{where} = {value:g} lies outside {low:g} to {high:g}")
+
+
+def check_operating_point(point, phi1, reset):
+    """Fail on an operating point that the DC-only elements did not hold (design review R4)."""
+    for figures, deck in ((phi1, "phi1"), (reset, "reset")):
+        for key in ("hold_p_mv", "hold_n_mv"):
+            _check_range(f"{point} {deck} {key}", abs(figures[key]), 0.0, HOLD_MV)
+        for key in ("i1_p_ua", "i1_n_ua"):
+            _check_range(f"{point} {deck} {key}", figures[key], *STAGE1_RANGE_UA)
+    _check_range(f"{point} reset release_hold_p_mv", abs(reset["release_hold_p_mv"]), 0.0, HOLD_MV)
+    for key in ("out_p", "out_n"):
+        _check_range(f"{point} phi1 {key}", phi1[key], *OUTPUT_RANGE_V)
+    for key in ("rest_p", "rest_n"):
+        _check_range(f"{point} reset {key}", reset[key], *OUTPUT_RANGE_V)
+    for key in ("sum_p", "sum_n"):
+        _check_range(f"{point} phi1 {key}", phi1[key], 0.59, 0.61)
+
+
+def run_point(point, capacitors, design, netlist_text, build):
+    folder = Path(build) / point[0]
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(ringamp.SPICEINIT, folder / ".spiceinit")
+    (folder / "ringamp_probed.spice").write_text(probed_netlist(netlist_text, capacitors))
+    values = tokens(point, capacitors, design)
+    result = {"point": point[0], "mos": point[1], "res": point[2], "cap": point[3], "temp": point[4]}
+    seconds = {}
+    decks = {}
+    for deck, names in (("switches", SWITCH_FIGURES), ("phi1", PHI1_FIGURES), ("reset", RESET_FIGURES)):
+        write_deck(f"{deck}.sp", values, folder)
+        decks[deck], seconds[deck] = run_deck(folder, f"{deck}.sp", names)
+    check_operating_point(point[0], decks["phi1"], decks["reset"])
+    result["switches"] = decks["switches"]
+    result["phi1"] = dict(decks["phi1"], noise=split_noise(folder / "phi1_noise.raw"))
+    result["reset"] = dict(decks["reset"], noise=split_noise(folder / "reset_noise.raw"))
+    result["seconds"] = seconds
+    return result
+
+
+def run(capacitors, design, netlist_text, points=POINTS, workers=None, build=BUILD):
+    """Every deck at every point; a failure at any point fails the run."""
+    workers = workers or min(len(points), os.cpu_count() or 1)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda point: run_point(point, capacitors, design, netlist_text, build), points))

@@ -1,0 +1,177 @@
+"""Figures of the noise budget for doc/budget: tables and two plots from the last runs.
+
+    make budget            measures and sizes (build/budget/budget.json and the run folders)
+    make budget-trnoise    the transient comparisons (build/budget/trnoise_*.json)
+    make budget-report     writes doc/budget/figures.md, lines.png and densities.png from them
+
+Every figure names the command and the date of the run that made it.
+"""
+import datetime
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as pyplot
+import numpy
+
+from dufringsizer.budget import benches, lines, report, sizing
+from dufringsizer.budget.benches import BenchError, Capacitors
+
+DOC = report.ROOT / "doc" / "budget"
+FIGURE_SIZE = (6.4, 3.6)
+
+
+def load(path=benches.BUILD / "budget.json"):
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} not found; run make budget first")
+    data = json.loads(path.read_text())
+    capacitors = Capacitors(**data["capacitors"])
+    measured = {name: lines.Measured(**values) for name, values in data["measured"].items()}
+    return sizing.Round(capacitors, measured, data["lines"], 0.0, data.get("seconds", {})), path
+
+
+def made(path):
+    return datetime.datetime.fromtimestamp(Path(path).stat().st_mtime, datetime.timezone.utc).strftime(
+        "%Y-%m-%d %H:%M UTC")
+
+
+def lines_png(round_, path, limit_uvrms):
+    """Each line's rms at every point, stacked as powers, with the sizing target and the limit."""
+    names = list(round_.lines)
+    figure, axes = pyplot.subplots(figsize=FIGURE_SIZE)
+    bottom = numpy.zeros(len(names))
+    for key, title in lines.LINES:
+        power = numpy.array([round_.lines[name][key] for name in names]) * 1e12
+        axes.bar(names, power, bottom=bottom, label=title, width=0.7)
+        bottom += power
+    for value, style, label in ((sizing.SIZING_TARGET_UVRMS, "--", "sizing target"),
+                                (limit_uvrms, "-", "noise row")):
+        axes.axhline(value ** 2, color="k", ls=style, lw=0.8)
+        axes.text(len(names) - 0.5, value ** 2, f" {label} {value:g} uVrms", fontsize=7, va="bottom", ha="right")
+    axes.set_ylabel("in-band power (uVrms^2)")
+    axes.set_title(f"noise budget lines, {sizing.describe(round_.capacitors)}", fontsize=8)
+    axes.tick_params(axis="x", labelsize=7, rotation=30)
+    axes.legend(fontsize=6, loc="upper left")
+    axes.set_ylim(0, 1.25 * limit_uvrms ** 2)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    pyplot.close(figure)
+
+
+def densities_png(round_, points, path):
+    """Phi1 and reset noise densities of each point, referred to the input, with the CDS weight."""
+    figure, axes = pyplot.subplots(figsize=FIGURE_SIZE)
+    for name, colour in zip(points, ("C0", "C3")):
+        m = round_.measured[name]
+        for deck, scale, style, label in (("phi1", 1 / m.h_in, "-", "phi1 (Ci, over the input transfer)"),
+                                          ("reset", m.g, "--", "reset (C_C, times g)")):
+            vectors = benches.read_raw(benches.BUILD / name / f"{deck}_noise.raw")
+            frequency = vectors["frequency"]
+            axes.loglog(frequency, vectors["onoise_spectrum"] * scale * 1e9, color=colour, ls=style, lw=1.0,
+                        label=f"{name} {label}")
+    frequency = numpy.logspace(3, 11, 400)
+    twin = axes.twinx()
+    twin.semilogx(frequency, benches.cds_weight(frequency), color="gray", lw=0.8)
+    twin.set_ylabel("CDS weight", color="gray", fontsize=8)
+    twin.set_ylim(0, 1.05)
+    axes.axvline(benches.FS_HZ / 3, color="gray", lw=0.5, ls=":")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input-referred density (nV/rtHz)")
+    axes.set_ylim(1e-3, 1e5)
+    axes.set_title("static .noise of the two configurations, both halves", fontsize=8)
+    axes.legend(fontsize=6, loc="upper right")
+    axes.grid(True, which="major", lw=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    pyplot.close(figure)
+
+
+def trnoise_rows():
+    rows = []
+    for path in sorted(benches.BUILD.glob("trnoise_*.json")):
+        result = json.loads(path.read_text())
+        what = result.get("only") or "all sources"
+        rows.append(f"| {result['point']} | {what} | {result['seeds']} | {result['transient_uvrms']:.1f} | "
+                    f"{result['budget_uvrms']:.1f} | {result['difference_db']:+.2f} | "
+                    f"{result['residue_uvrms']:.1f} | {'passes' if result['passes'] else 'fails'} | "
+                    f"{result['seconds']:.1f} | {made(path)} |")
+    if not rows:
+        return "No transient comparison has been run (make budget-trnoise).\n"
+    head = ("| Point | Sources | Seeds | Transient (uVrms a cycle) | Budget (uVrms a cycle) | Difference (dB) "
+            "| Summing-node residue (uVrms) | Within 1.5 dB | Slowest run (s) | Run |\n"
+            "|---|---|---|---|---|---|---|---|---|---|\n")
+    return head + "\n".join(rows) + "\n"
+
+
+def seconds_table(round_):
+    """Seconds per ngspice run of each deck over the points, as measured by the budget run."""
+    if not round_.seconds_per_deck:
+        raise BenchError("the budget record holds no run times")
+    rows = ["| Deck | Analyses | Least (s) | Mean (s) | Most (s) |", "|---|---|---|---|---|"]
+    analyses = {"switches": "one .ac, eight .noise", "phi1": "two .noise, .op, three .ac",
+                "reset": "one .noise, .op, one .ac"}
+    for deck, what in analyses.items():
+        values = [row[deck] for row in round_.seconds_per_deck.values()]
+        rows.append(f"| {deck} | {what} | {min(values):.2f} | {sum(values) / len(values):.2f} | {max(values):.2f} |")
+    return "\n".join(rows)
+
+
+def write(doc=DOC):
+    round_, record = load()
+    limit = report.noise_limit()
+    doc.mkdir(parents=True, exist_ok=True)
+    lines_png(round_, doc / "lines.png", limit)
+    points = [round_.worst] + (["tt_27"] if round_.worst != "tt_27" else [])
+    densities_png(round_, points, doc / "densities.png")
+    text = [
+        "# Noise budget figures",
+        "",
+        "Generated by `make budget-report` (dufringsizer/budget/figures.py) from the runs of `make budget` "
+        f"({made(record)}) and `make budget-trnoise`. Do not edit by hand.",
+        "",
+        f"Capacitors a half: {sizing.describe(round_.capacitors)}, "
+        f"{sizing.capacitance_a_half(round_.capacitors) * 1e12:.2f} pF in all.",
+        "",
+        "![budget lines at the nine points](lines.png)",
+        "",
+        "## Lines at the worst point and at tt, 27 C",
+        "",
+        report.table(round_, limit),
+        "",
+        "## Every point",
+        "",
+        report.points_table(round_),
+        "",
+        "![phi1 and reset noise densities](densities.png)",
+        "",
+        "## Seconds per ngspice run",
+        "",
+        f"One thread a run, {len(round_.seconds_per_deck)} points run side by side on this machine's "
+        "cores by the budget run.",
+        "",
+        seconds_table(round_),
+        "",
+        "## Transient with the trnoise sources",
+        "",
+        trnoise_rows(),
+    ]
+    (doc / "figures.md").write_text("\n".join(text))
+    return doc / "figures.md"
+
+
+def main():
+    try:
+        path = write()
+    except BenchError as error:
+        print(f"budget report: {error}", file=sys.stderr)
+        return 2
+    print(f"written {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

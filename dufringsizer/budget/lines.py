@@ -1,0 +1,177 @@
+"""Lines of the noise budget, per point, from the measured switch, amplifier and reset figures.
+
+Every line is input-referred, differential (both halves) and in-band: a
+sampled white noise spreads over 0 to fs/2, so the band holds 1/OSR of it.
+The table follows the Noise budget section of the architecture.
+"""
+import math
+from dataclasses import dataclass
+
+from dufringsizer.budget.benches import BenchError
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+DAC1_UNITS = 31
+CAPACITANCE_TOLERANCE = 0.005  # measured cap_cmim against the kit formula
+
+# The Cs line counts one kT/C for each phase that leaves charge on Cs: the
+# sampling in phi2 through the input switch and the transfer in phi1 through
+# the vcm switch. The prediction check tests this count on its own line.
+CS_PHASES = ("phi2 sampling", "phi1 transfer")
+
+LINES = (
+    ("cs", "Cs, sampling and transfer"),
+    ("dac", "DAC1, both phases"),
+    ("cc", "C_C reset sample"),
+    ("release", "Summing node released from vcm"),
+    ("amplifier", "Ring amplifier in phi1"),
+    ("cmfb", "CMFB resistors"),
+)
+CM_CORRECTION = ("Common-mode charge correction", "not built yet; its capacitors are to be driven from one "
+                 "shared node, so their sampled noise is common mode")
+
+
+def kelvin(temp_c):
+    return temp_c + KELVIN
+
+
+def ktc_differential(capacitance, temp_kelvin):
+    """Per-phase kT/C of one capacitor in each half, read differentially (V^2): the two halves add."""
+    if capacitance <= 0 or temp_kelvin <= 0:
+        raise ValueError("kT/C needs a positive capacitance and temperature")
+    return 2 * BOLTZMANN * temp_kelvin / capacitance
+
+
+def _positive(where, value):
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise BenchError(f"{where} must be a positive measured figure, got {value!r}")
+    return float(value)
+
+
+def excess(point):
+    """Excess F of each switch network over kT/C at one point, from the switch deck."""
+    switches = point["switches"]
+    temp = kelvin(point["temp"])
+    ktc_cs = BOLTZMANN * temp / _positive("c_cs", switches["c_cs"])
+    ktc_cu = BOLTZMANN * temp / _positive("c_cu", switches["c_cu"])
+    ktc_cc = BOLTZMANN * temp / _positive("c_cc", switches["c_cc"])
+    f = {key: _positive(f"v2_{key}", switches[f"v2_{key}"]) / ktc_cs
+         for key in ("in_lo", "in_mid", "in_hi", "vcm", "sum")}
+    f["refp"] = _positive("v2_refp", switches["v2_refp"]) / ktc_cu
+    f["refn"] = _positive("v2_refn", switches["v2_refn"]) / ktc_cu
+    f["reset_switch"] = _positive("v2_rst", switches["v2_rst"]) / ktc_cc
+    # The input switch is taken at its worst level over the input range.
+    f["in"] = max(f["in_lo"], f["in_mid"], f["in_hi"])
+    # DAC1 units sit on vrefp or vrefn by the code; over a zero-mean input each
+    # reference carries half of them on average.
+    f["ref"] = (f["refp"] + f["refn"]) / 2
+    return f
+
+
+def check_capacitors(point, capacitors):
+    """The switch deck's measured capacitances must equal the kit formula at the point's corner."""
+    expected = capacitors.at(point["cap"])
+    for key, name in (("cs", "c_cs"), ("cu", "c_cu"), ("cc", "c_cc")):
+        measured = _positive(name, point["switches"][name])
+        if abs(measured / expected[key] - 1) > CAPACITANCE_TOLERANCE:
+            raise BenchError(f"{point['point']}: {name} measured {measured * 1e12:.4f} pF against "
+                             f"{expected[key] * 1e12:.4f} pF from the kit formula at {point['cap']}")
+    return expected
+
+
+def cs_line(phase_excess, capacitance, temp_kelvin, osr):
+    """The Cs line: one differential kT/Cs for each phase in CS_PHASES, times that phase's excess F."""
+    if len(phase_excess) != len(CS_PHASES):
+        raise ValueError(f"the Cs line needs one excess for each of {len(CS_PHASES)} phases")
+    return sum(phase_excess) * ktc_differential(capacitance, temp_kelvin) / osr
+
+
+@dataclass(frozen=True)
+class Measured:
+    """What the benches gave at one point, reduced to what the lines need."""
+    point: str
+    temp: float  # C
+    cap: str
+    f: dict
+    g: float  # summing-node to input gain, from the C_C probe over the input transfer
+    h_in: float  # input to differential Ci voltage in phi1
+    charge_to_input: float  # input-referred volts per coulomb on the summing node (about 1/Cs)
+    cc_sample: float  # differential V^2 across C_C that the reset leaves
+    release_capacitance: float  # F, summing node as the phi2e switch opens
+    phi1_rest: float  # differential V^2 on Ci in phi1, without the CMFB resistors
+    phi1_cmfb: float  # the CMFB resistors' part
+    core_density: float  # V^2/Hz, phi1 noise referred to the differential core input, white region
+
+
+def measured(point, capacitors):
+    check_capacitors(point, capacitors)
+    phi1, reset = point["phi1"], point["reset"]
+    h_in = _positive("h_in", phi1["h_in"])
+    return Measured(
+        point=point["point"], temp=point["temp"], cap=point["cap"], f=excess(point),
+        g=_positive("h_cc", phi1["h_cc"]) / h_in, h_in=h_in,
+        charge_to_input=_positive("h_q", phi1["h_q"]) / h_in,
+        cc_sample=_positive("reset noise", reset["noise"]["total"]),
+        release_capacitance=_positive("c_release", reset["c_release"]),
+        phi1_rest=_positive("phi1 noise", phi1["noise"]["rest"]),
+        phi1_cmfb=_positive("phi1 CMFB noise", phi1["noise"]["cmfb"]),
+        core_density=_positive("core_density_v2hz", phi1["core_density_v2hz"]),
+    )
+
+
+def lines(m, capacitors, osr):
+    """Budget lines in V^2 at one point for the capacitors that were measured."""
+    c = capacitors.at(m.cap)
+    temp = kelvin(m.temp)
+    f = m.f
+    return {
+        "cs": cs_line((f["in"], f["vcm"]), c["cs"], temp, osr),
+        "dac": (f["ref"] + f["vcm"]) * ktc_differential(c["cs"], temp) * DAC1_UNITS * c["cu"] / c["cs"] / osr,
+        "cc": m.g ** 2 * m.cc_sample / osr,
+        "release": f["sum"] * ktc_differential(m.release_capacitance, temp)
+        * (m.release_capacitance * m.charge_to_input) ** 2 / osr,
+        "amplifier": m.phi1_rest / m.h_in ** 2 / osr,
+        "cmfb": m.phi1_cmfb / m.h_in ** 2 / osr,
+    }
+
+
+def total(values):
+    return sum(values.values())
+
+
+def uvrms(power):
+    return 1e6 * math.sqrt(power)
+
+
+def worst(per_point):
+    """Name of the point with the largest total; per_point maps point names to line dictionaries."""
+    if not per_point:
+        raise BenchError("no point to pick the worst of")
+    return max(per_point, key=lambda name: total(per_point[name]))
+
+
+def predicted(m, reference, candidate, osr, measured_lines=None):
+    """Lines for candidate capacitors, scaled from the ones measured with reference.
+
+    kT/C lines follow their formulas with the measured F. The C_C line keeps
+    the measured reset excess and recomputes g with the summing-node parasitic
+    inferred from the measured g. The amplifier and CMFB lines are held at the
+    measured value, which is conservative when the capacitors grow; the sizes
+    are then measured again.
+    """
+    if measured_lines is None:
+        measured_lines = lines(m, reference, osr)
+    old, new = reference.at(m.cap), candidate.at(m.cap)
+    temp = kelvin(m.temp)
+    parasitic = (m.g - 1) * old["cs"] - DAC1_UNITS * old["cu"]
+    g_new = (new["cs"] + DAC1_UNITS * new["cu"] + parasitic) / new["cs"]
+    f_reset = m.cc_sample / ktc_differential(old["cc"], temp)
+    f = m.f
+    return {
+        "cs": cs_line((f["in"], f["vcm"]), new["cs"], temp, osr),
+        "dac": (f["ref"] + f["vcm"]) * ktc_differential(new["cs"], temp) * DAC1_UNITS * new["cu"] / new["cs"] / osr,
+        "cc": g_new ** 2 * f_reset * ktc_differential(new["cc"], temp) / osr,
+        "release": measured_lines["release"] * (old["cs"] / new["cs"]) ** 2,
+        "amplifier": measured_lines["amplifier"],
+        "cmfb": measured_lines["cmfb"],
+    }

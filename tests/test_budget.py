@@ -1,0 +1,429 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from dufringsizer import design, devices
+from dufringsizer.budget import benches, ktc, lines, report, sizing, trnoise
+from dufringsizer.budget.benches import BenchError, Capacitors
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FAULTS = ROOT / "tests" / "faults"
+OSR = 16.0
+LOOP = {"bits": 5, "osr": OSR, "k1": 1.0, "dac1_gain": 1.0}
+CAPS = Capacitors(51.6, 9.1, 51.6, 58.0, 58.0)
+
+
+def measured(point="tt_27", temp=27.0, cap="cap_typ", cc_sample=8.5e-10, phi1_rest=1.2e-9, **f):
+    excess = {"in": 1.4, "vcm": 1.4, "ref": 1.45, "refp": 1.9, "refn": 1.0, "sum": 1.0, "reset_switch": 1.0}
+    excess.update(f)
+    return lines.Measured(point=point, temp=temp, cap=cap, f=excess, g=2.05, h_in=0.99,
+                          charge_to_input=1 / 4e-12, cc_sample=cc_sample, release_capacitance=0.55e-12,
+                          phi1_rest=phi1_rest, phi1_cmfb=1.7e-11, core_density=2.6e-17)
+
+
+# HAND CALCULATIONS
+def test_ktc_of_one_picofarad_at_300_kelvin():
+    per_side = math.sqrt(lines.BOLTZMANN * 300 / 1e-12)
+    assert 1e6 * per_side == pytest.approx(64.4, abs=0.05)
+    # per phase and differential: the two halves add
+    assert lines.ktc_differential(1e-12, 300) == pytest.approx(2 * per_side ** 2)
+    assert lines.uvrms(lines.ktc_differential(1e-12, 300)) == pytest.approx(91.0, abs=0.05)
+
+
+def test_cs_line_counts_two_phases():
+    assert lines.CS_PHASES == ("phi2 sampling", "phi1 transfer")
+    one = lines.ktc_differential(4e-12, 300)
+    assert lines.cs_line((1.0, 1.0), 4e-12, 300, 1.0) == pytest.approx(2 * one)
+    assert lines.cs_line((1.4, 1.0), 4e-12, 300, 16.0) == pytest.approx(2.4 * one / 16)
+    with pytest.raises(ValueError, match="one excess for each"):
+        lines.cs_line((1.0,), 4e-12, 300, 1.0)
+
+
+def test_lines_follow_the_plan_formulas():
+    m = measured()
+    c = CAPS.at("cap_typ")
+    kt = lines.BOLTZMANN * 300.15
+    values = lines.lines(m, CAPS, OSR)
+    assert values["cs"] == pytest.approx(2 * (1.4 + 1.4) * kt / c["cs"] / OSR)
+    assert values["dac"] == pytest.approx(2 * (1.45 + 1.4) * kt * 31 * c["cu"] / c["cs"] ** 2 / OSR)
+    assert values["cc"] == pytest.approx(2.05 ** 2 * 8.5e-10 / OSR)
+    assert values["release"] == pytest.approx(2 * 1.0 * kt * 0.55e-12 / 4e-12 ** 2 / OSR)
+    assert values["amplifier"] == pytest.approx(1.2e-9 / 0.99 ** 2 / OSR)
+    assert values["cmfb"] == pytest.approx(1.7e-11 / 0.99 ** 2 / OSR)
+
+
+def test_cmim_capacitance_against_the_kit_model():
+    # 58 x 58 um: 1.5 fF/um2 of area and 40 aF/um of perimeter; ngspice read 5.05528 pF at typ
+    assert devices.cmim_capacitance(58, 58) == pytest.approx(5.05528e-12, rel=1e-5)
+    assert devices.cmim_capacitance(58, 58, "cap_bcs") == pytest.approx(0.9 * 5.046e-12 + 9.28e-15, rel=1e-6)
+    assert devices.cmim_capacitance(58, 58, "cap_wcs") > devices.cmim_capacitance(58, 58)
+    with pytest.raises(devices.DeviceError, match="corner"):
+        devices.cmim_capacitance(58, 58, "cap_nokit")
+
+
+def test_cmim_square_is_the_least_side_on_the_grid():
+    side = devices.cmim_square(4e-12)
+    assert devices.cmim_capacitance(side, side) >= 4e-12
+    assert devices.cmim_capacitance(side - 0.005, side - 0.005) < 4e-12
+    assert round(side / 0.005, 6) == round(side / 0.005)
+    with pytest.raises(devices.DeviceError, match="outside"):
+        devices.cmim_square(20e-12)
+    with pytest.raises(devices.DeviceError, match="positive"):
+        devices.cmim_square(-1e-12)
+
+
+# LIMITS AND WORST POINTS
+def round_of(capacitors, per_point):
+    return sizing.Round(capacitors, {name: m for name, m in per_point.items()},
+                        {name: lines.lines(m, capacitors, OSR) for name, m in per_point.items()}, 0.0, {})
+
+
+def test_a_cs_just_past_the_limit_fails_the_budget():
+    m = measured(point="ss_125", temp=125.0, cap="cap_wcs", cc_sample=3e-9, phi1_rest=6e-9)
+    # the smallest Cs on the grid whose worst total stays at or under 60 uVrms, and the next one down
+    side = 60.0
+    while True:
+        caps = Capacitors(side, CAPS.cu_w, side, CAPS.cc_w, CAPS.cc_l)
+        if round_of(caps, {"ss_125": m}).worst_uvrms > 60.0:
+            break
+        side = round(side - 0.005, 3)
+    failing = round_of(Capacitors(side, CAPS.cu_w, side, CAPS.cc_w, CAPS.cc_l), {"ss_125": m})
+    passing = round_of(Capacitors(side + 0.005, CAPS.cu_w, side + 0.005, CAPS.cc_w, CAPS.cc_l), {"ss_125": m})
+    assert 60.0 < failing.worst_uvrms <= 60.1
+    assert not sizing.passes(failing, 60.0)
+    assert sizing.passes(passing, 60.0)
+    assert "FAILS the noise row" in report.table(round_of(failing.capacitors, {"ss_125": m, "tt_27": measured()}),
+                                                 60.0)
+    with pytest.raises(ValueError):
+        sizing.passes(passing, float("nan"))
+
+
+@pytest.mark.parametrize("order", [("ff_125", "ss_125"), ("ss_125", "ff_125")])
+def test_worst_point_in_both_orders(order):
+    values = {"ff_125": {"cs": 2e-10, "cc": 1e-10}, "ss_125": {"cs": 2e-10, "cc": 3e-10}}
+    per_point = {name: values[name] for name in order}
+    assert lines.worst(per_point) == "ss_125"
+    with pytest.raises(BenchError):
+        lines.worst({})
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_choose_takes_the_least_capacitance_that_meets_in_both_orders(order):
+    small, large = Capacitors(40.0, 7.2, 40.0, 60.0, 60.0), Capacitors(50.0, 9.0, 50.0, 60.0, 60.0)
+    rounds = [round_of(small, {"tt_27": measured()}), round_of(large, {"tt_27": measured()})]
+    chosen = sizing.choose([rounds[i] for i in order], target_uvrms=60.0)
+    assert chosen.capacitors == small
+    # when none meets, the lowest total wins
+    chosen = sizing.choose([rounds[i] for i in order], target_uvrms=1.0)
+    assert chosen.capacitors == large
+
+
+def test_search_meets_the_target_at_every_point():
+    per_point = {"tt_27": measured(), "ss_125": measured("ss_125", 125.0, "cap_wcs", 3e-9, 5e-9)}
+    pick = sizing.search(per_point, CAPS, LOOP, target_uvrms=50.0)
+    assert pick is not None
+    worst = max(lines.total(lines.predicted(m, CAPS, pick, OSR)) for m in per_point.values())
+    assert lines.uvrms(worst) <= 50.0
+    assert pick.cu_w == devices.cmim_square(pick.at("cap_typ")["cs"] / 32 * (1 - 1e-9)) or \
+        abs(pick.at("cap_typ")["cu"] * 32 / pick.at("cap_typ")["cs"] - 1) < 0.01
+    assert sizing.search(per_point, CAPS, LOOP, target_uvrms=5.0) is None
+
+
+def test_prediction_at_the_measured_sizes_is_the_measurement():
+    m = measured()
+    assert lines.predicted(m, CAPS, CAPS, OSR) == pytest.approx(lines.lines(m, CAPS, OSR))
+
+
+# MEASUREMENT CODE
+def test_noise_is_split_and_weighted():
+    split = benches.split_noise(CASES / "noise_small.raw")
+    # 5 nV/rtHz over 100 to 300 MHz, above fs/3 where the weight is 1
+    assert split["total"] == pytest.approx(25e-18 * 2e8)
+    assert split["cmfb"] == pytest.approx(9e-18 * 2e8)
+    assert split["rest"] == pytest.approx(16e-18 * 2e8)
+
+
+def test_cds_weight():
+    assert benches.cds_weight(0.0) == 0.0
+    assert benches.cds_weight(1e3) == pytest.approx((math.pi * 1e3 / 50e6) ** 2, rel=1e-3)
+    assert benches.cds_weight(50e6 / 3 * 0.999) == pytest.approx(1.0, rel=3e-3)
+    # above fs/3 the weight stays 1, also where 4 sin^2 would fall back to zero (2 fs)
+    assert list(benches.cds_weight([50e6 / 3, 100e6, 1e9])) == [1.0, 1.0, 1.0]
+
+
+def test_integrate_needs_a_rising_grid():
+    assert benches.integrate([0.0, 10.0], [1.0, 1.0]) == pytest.approx(10.0)
+    with pytest.raises(BenchError, match="rising"):
+        benches.integrate([10.0, 0.0], [1.0, 1.0])
+
+
+def test_device_totals_leave_out_sub_sources():
+    vectors = {"onoise_spectrum": 1, "onoise_n.x.m1.nsg13_lv_nmos": 2, "onoise_n.x.m1.nsg13_lv_nmos_flicker": 3,
+               "onoise_r.x.r1": 4, "onoise_r.x.r1_thermal": 5}
+    assert benches.device_totals(vectors) == {"n.x.m1.nsg13_lv_nmos": 2, "r.x.r1": 4}
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="not written"):
+        benches.read_raw(tmp_path / "phi1_noise.raw")
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="not a number"):
+        benches.read_raw(CASES / "noise_garbled.raw")
+    short = tmp_path / "short.raw"
+    short.write_text("\n".join((CASES / "noise_small.raw").read_text().splitlines()[:-3]) + "\n")
+    with pytest.raises(BenchError, match="numbers"):
+        benches.read_raw(short)
+    with pytest.raises(BenchError, match="ASCII raw"):
+        benches.read_raw(CASES / "loop_garbled.toml")
+
+
+def test_noise_that_does_not_add_up_fails(tmp_path):
+    raw = tmp_path / "bad.raw"
+    raw.write_text((CASES / "noise_small.raw").read_text().replace("\t5.0e-09", "\t9.0e-09"))
+    with pytest.raises(BenchError, match="adds up"):
+        benches.split_noise(raw)
+
+
+def good_op():
+    phi1 = {"hold_p_mv": 0.0, "hold_n_mv": 0.0, "i1_p_ua": 118.0, "i1_n_ua": 118.0, "out_p": 0.58, "out_n": 0.58,
+            "sum_p": 0.6, "sum_n": 0.6}
+    reset = {"hold_p_mv": 0.0, "hold_n_mv": 0.0, "i1_p_ua": 118.0, "i1_n_ua": 118.0, "release_hold_p_mv": 0.0,
+             "rest_p": 0.58, "rest_n": 0.58}
+    return phi1, reset
+
+
+def test_good_operating_point_passes():
+    benches.check_operating_point("tt_27", *good_op())
+
+
+@pytest.mark.parametrize("deck, key, value", [
+    (0, "out_p", 1.2),  # output at the rail, as review R4 saw ngspice leave it
+    (0, "hold_n_mv", 1.01),  # an inductor that did not hold, just past 1 mV
+    (1, "i1_p_ua", 4.9),  # stage 1 just under 5 uA
+    (1, "release_hold_p_mv", -2.0),
+    (0, "sum_p", 0.62),
+])
+def test_wrong_operating_point_fails(deck, key, value):
+    decks = list(good_op())
+    decks[deck][key] = value
+    with pytest.raises(BenchError, match=key):
+        benches.check_operating_point("tt_27", *decks)
+
+
+def test_probed_netlist_opens_the_core_inputs():
+    text = (ROOT / "tests" / "cases" / "ringamp_netlist.spice").read_text()
+    probed = benches.probed_netlist(text, CAPS)
+    assert ".subckt ringamp_probed inp inn outp outn phir vdd vss ap an ccp ccn rsp rsn" in probed
+    assert "XCCP ccp inp cap_cmim w=58u l=58u" in probed
+    assert "XMRN outn phir rsn " in probed
+    bigger = benches.probed_netlist(text, Capacitors(51.6, 9.1, 51.6, 63.46, 63.46))
+    assert "XCCN ccn inn cap_cmim w=63.46u l=63.46u" in bigger
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XCCP ap inp", "XCCX ap inp", "XCCP"),
+    (".subckt ringamp inp", ".subckt ring inp", "subckt"),
+    ("XMRN outn phir an", "XMRN outn phir an2", "XMRN"),
+])
+def test_probed_netlist_refuses_a_changed_cell(old, new, message):
+    text = (ROOT / "tests" / "cases" / "ringamp_netlist.spice").read_text().replace(old, new)
+    with pytest.raises(BenchError, match=message):
+        benches.probed_netlist(text, CAPS)
+
+
+def test_unfilled_placeholder_fails(tmp_path):
+    with pytest.raises(BenchError, match="@CS_W@"):
+        benches.write_deck("ktc.sp", {"@MOS@": "mos_tt"}, tmp_path)
+
+
+def test_measured_capacitors_must_match_the_kit_formula():
+    point = {"point": "tt_27", "cap": "cap_typ",
+             "switches": {"c_cs": CAPS.at("cap_typ")["cs"], "c_cu": CAPS.at("cap_typ")["cu"],
+                          "c_cc": CAPS.at("cap_bcs")["cc"]}}
+    with pytest.raises(BenchError, match="c_cc"):
+        lines.check_capacitors(point, CAPS)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-9, float("nan"), None])
+def test_a_missing_or_bad_measured_figure_fails(value):
+    with pytest.raises(BenchError, match="positive measured"):
+        lines._positive("v2_vcm", value)
+
+
+# PREDICTION CHECK, KT/C LINE
+def figures_for(cs_w, offset_db):
+    capacitance = Capacitors(cs_w, cs_w, cs_w, cs_w, cs_w).at("cap_typ")["cs"]
+    per_phase = lines.ktc_differential(capacitance, lines.kelvin(27))
+    scale = 10 ** (offset_db / 10)
+    return {"v2_phi2": per_phase * scale, "v2_phi1": per_phase * scale, "c_cs": capacitance}
+
+
+@pytest.mark.parametrize("offset_db, ok", [(0.49, True), (-0.49, True), (0.51, False), (-0.51, False)])
+def test_ktc_line_tolerance(offset_db, ok):
+    rows = ktc.evaluate(figures_for(CAPS.cs_w, offset_db), CAPS.cs_w, 27)
+    assert [row[0] for row in rows] == ["kT/C line", "phase count"]
+    assert all(row[4] == ok for row in rows)
+
+
+def test_ktc_phase_count_catches_a_lost_phase():
+    figures = figures_for(CAPS.cs_w, 0.0)
+    figures["v2_phi1"] = 1e-30
+    rows = dict((row[0], row[4]) for row in ktc.evaluate(figures, CAPS.cs_w, 27))
+    assert rows == {"kT/C line": True, "phase count": False}
+
+
+@pytest.mark.parametrize("tool, spice", [(0.0, 1e-9), (1e-9, -1e-9), (1e-9, float("nan"))])
+def test_ktc_compare_refuses_bad_figures(tool, spice):
+    with pytest.raises(BenchError):
+        ktc.compare(tool, spice)
+
+
+def test_ktc_capacitor_must_match():
+    figures = figures_for(CAPS.cs_w, 0.0)
+    figures["c_cs"] *= 1.1
+    with pytest.raises(BenchError, match="kit formula"):
+        ktc.evaluate(figures, CAPS.cs_w, 27)
+
+
+def copy_project(tmp_path):
+    for folder in ("dufringsizer", "benches", "design", "signoff", "tests/faults"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    return tmp_path
+
+
+def run_check(project):
+    return subprocess.run([sys.executable, "-m", "dufringsizer.budget.ktc"], cwd=project, capture_output=True,
+                          text=True, env={"PATH": shutil.os.environ["PATH"], "PYTHONPATH": str(project),
+                                          "PDK_ROOT": shutil.os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                          "HOME": str(project)})
+
+
+def test_unpatched_tool_passes_the_ktc_line(tmp_path):
+    run = run_check(copy_project(tmp_path))
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "kT/C line passes" in run.stdout and "phase count passes" in run.stdout
+
+
+def test_ktc_factor_fault_fails_the_ktc_line(tmp_path):
+    project = copy_project(tmp_path)
+    patch = FAULTS / "ktc_factor.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=project, check=True)
+    run = run_check(project)
+    assert run.returncode == 1, run.stdout + run.stderr
+    assert "kT/C line fails" in run.stdout
+    # the tool now reads half the noise, so ngspice lies 3 dB above it
+    assert "+3.1" in run.stdout.split("kT/C line fails")[1].splitlines()[0]
+
+
+# TRNOISE SOURCES
+def test_trnoise_sources_carry_the_budget():
+    m = measured()
+    v = trnoise.variances(m, CAPS, OSR)
+    values = lines.lines(m, CAPS, OSR)
+    c = CAPS.at("cap_typ")
+    # two halves, two samples a cycle for the switch sources, referred by charge
+    assert 2 * 2 * v["cs"] / OSR == pytest.approx(values["cs"])
+    assert 2 * 2 * v["cu"] * (31 * c["cu"] / c["cs"]) ** 2 / OSR == pytest.approx(values["dac"])
+    assert 2 * 2 * v["cp"] * (benches.CP_F * m.charge_to_input) ** 2 / OSR == pytest.approx(values["release"])
+    # the core source is white at the measured density: 2 NA^2 NT a half, the halves add
+    assert 2 * 2 * v["core"] * trnoise.CORE_STEP_S == pytest.approx(2.6e-17)
+
+
+def test_trnoise_include_and_its_silent_copy():
+    text = trnoise.include(measured(), CAPS, OSR)
+    sources = [line for line in text.splitlines() if not line.startswith("*")]
+    assert len(sources) == 8
+    assert "vncsp csbp bsp dc 0 trnoise(" in text and "vncoren ccn an dc 0 trnoise(" in text
+    assert text.count(" 1e-08 0 0)") == 6 and text.count(f" {trnoise.CORE_STEP_S:g} 0 0)") == 2
+    quiet = trnoise.silent(text)
+    assert quiet.count("trnoise(0 ") == 8
+    core_only = trnoise.silent(text, "core")
+    assert core_only.count("trnoise(0 ") == 6 and "vncorep ccp ap dc 0 trnoise(0 " not in core_only
+
+
+def test_trnoise_refuses_a_missing_record(tmp_path):
+    with pytest.raises(BenchError, match="not found"):
+        trnoise.load_round(tmp_path / "budget.json")
+    bad = tmp_path / "bad.json"
+    bad.write_text('{"capacitors": {}}')
+    with pytest.raises(BenchError, match="not a budget record"):
+        trnoise.load_round(bad)
+
+
+def test_input_referred_takes_ci_only():
+    c = CAPS.at("cap_typ")
+    assert trnoise.input_referred(1e-3, CAPS, "cap_typ") == pytest.approx(1e-3 * c["ci"] / c["cs"])
+    bigger = Capacitors(CAPS.cs_w, CAPS.cu_w, 60.0, CAPS.cc_w, CAPS.cc_l)
+    assert trnoise.input_referred(1e-3, bigger, "cap_typ") > trnoise.input_referred(1e-3, CAPS, "cap_typ")
+
+
+# DESIGN FILE
+def test_sizes_are_written_and_read_back(tmp_path):
+    path = tmp_path / "integrator1.toml"
+    shutil.copy(ROOT / "design" / "integrator1.toml", path)
+    caps = Capacitors(47.56, 8.365, 47.56, 63.46, 63.46)
+    report.write(path, caps, "first reason")
+    report.write(path, caps, "second reason")
+    text = path.read_text()
+    assert text.count("[capacitors]") == 1 and "first reason" not in text and "second reason" in text
+    assert "c_c = { w = 63.46, l = 63.46 }  # 6.05 pF, set by dufringsizer budget" in text
+    assert report.from_design(design.load(path)) == caps
+    assert design.load(path)["loop"]["k1"] == 1.0
+
+
+def test_writing_without_a_ringamp_table_fails(tmp_path):
+    path = tmp_path / "design.toml"
+    path.write_text("[loop]\nk1 = 1.0\n")
+    with pytest.raises(BenchError, match="ringamp"):
+        report.write(path, CAPS, "reason")
+    assert path.read_text() == "[loop]\nk1 = 1.0\n"
+
+
+def test_noise_limit_is_read_from_the_specification(tmp_path):
+    assert report.noise_limit() == 60.0
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "settling"\nmax = 1.0\n')
+    with pytest.raises(BenchError, match="one \\[\\[spec\\]\\] named noise"):
+        report.noise_limit(limits)
+    limits.write_text('[[spec]]\nname = "noise"\nmax = "sixty"\nunit = "uVrms"\n')
+    with pytest.raises(BenchError, match="positive max"):
+        report.noise_limit(limits)
+    limits.write_text("[[spec]\n")
+    with pytest.raises(BenchError, match="not valid TOML"):
+        report.noise_limit(limits)
+
+
+def test_a_garbled_capacitors_table_is_refused(tmp_path):
+    path = tmp_path / "integrator1.toml"
+    text = (ROOT / "design" / "integrator1.toml").read_text()
+    start = text.index("cs = {")
+    end = text.index("\n", start)
+    path.write_text(text[:start] + "cs = { w = 47.56 }" + text[end:])
+    with pytest.raises(design.DesignError, match="cs has no l"):
+        design.load(path)
+
+
+def test_budget_command_prints_the_table(capsys):
+    from dufringsizer import cli
+
+    code = cli.main(["budget", "--no-write", "--rounds", "1"])
+    out = capsys.readouterr().out
+    assert code == 0, out
+    assert "| Cs, sampling and transfer |" in out and "| C_C reset sample |" in out
+    assert "tt_27 (uVrms)" in out and "meets the noise row (at most 60 uVrms)" in out
+    assert "round 1:" in out and "round 2:" not in out
+
+
+def test_figures_need_run_times():
+    from dufringsizer.budget import figures
+
+    with pytest.raises(BenchError, match="run times"):
+        figures.seconds_table(sizing.Round(CAPS, {}, {}, 0.0, {}))
