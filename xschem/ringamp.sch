@@ -11,7 +11,7 @@ C {opin.sym} -200 0 0 0 {name=p4 lab=outp}
 C {opin.sym} -200 40 0 0 {name=p5 lab=outn}
 C {iopin.sym} -200 80 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -200 120 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCP model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCP model=cap_cmim w=65.015u l=65.015u m=1 spiceprefix=X}
 N 0 -50 0 -30 {}
 C {lab_pin.sym} 0 -50 3 1 {name=l1 sig_type=std_logic lab=ap}
 N 0 30 0 50 {}
@@ -94,7 +94,7 @@ N 720 30 720 50 {}
 C {lab_pin.sym} 720 30 3 1 {name=l_rfp_p sig_type=std_logic lab=cm,rfp[18:0]}
 N 720 110 720 130 {}
 C {lab_pin.sym} 720 130 1 1 {name=l_rfp_m sig_type=std_logic lab=rfp[18:0],inp}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CCN model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CCN model=cap_cmim w=65.015u l=65.015u m=1 spiceprefix=X}
 N 900 -50 900 -30 {}
 C {lab_pin.sym} 900 -50 3 1 {name=l37 sig_type=std_logic lab=an}
 N 900 30 900 50 {}

@@ -8,7 +8,9 @@ Each block has its own section, with one inline table per device. The ring ampli
 |---|---|---|---|
 | sg13_lv_nmos, sg13_lv_pmos | mn_reset, mp1, mn1, mp2, mn2, mp3, mn3 | w (total width), l | um |
 | rppd | r_os, r_s, r_f | w and l of one straight segment, segments (count in series) | um |
-| cap_cmim | c_c | w, l | um |
+| cap_cmim | c_c; cs, cu, ci of [capacitors] | w, l | um |
+
+The `[capacitors]` section holds the first integrator's capacitors a half, each a square cap_cmim: Cs, one DAC1 unit Cu (31 of them a half) and Ci. `dufringsizer budget` writes it, with the offset capacitor C_C as `c_c` of `[ringamp]`, from the noise budget (noise budget notes). Cu is Cs / 32 times the loop's DAC1 gain and Ci is Cs / k1, both from `[loop]`. The loader checks the section when it is there.
 
 The `[loop]` section holds the loop of the behavioural model: quantizer bits, OSR, clock, full scale, the coefficients k1 to k5, the instant at which the k5 branch samples u (in periods after instant n), the first integrator's feedback factor, the DAC1 gain and the reason for the choice. `dufringsizer coefficients --write` writes it, and dufringsizer.model checks it on loading.
 
