@@ -110,11 +110,7 @@ def budget(arguments):
     loop = load_loop(arguments.config)
     loop_values = {"bits": loop.bits, "osr": loop.osr, "k1": loop.k1, "dac1_gain": loop.dac1_gain}
     limit = report.noise_limit()
-    start = report.from_design(data)
-    if start is None:
-        c_c = data["ringamp"]["c_c"]
-        start = sizing.from_values(*FIRST_CUT_PF, loop_values)
-        start = type(start)(start.cs_w, start.cu_w, start.ci_w, c_c["w"], c_c["l"])
+    start = report.from_design(data) or sizing.from_values(*FIRST_CUT_PF, loop_values)
     netlist_text = schematic.netlist().read_text()
     chosen, rounds = sizing.size(start, data, netlist_text, loop_values, rounds=arguments.rounds,
                                  workers=arguments.workers)

@@ -1,4 +1,5 @@
 import math
+import os
 import shutil
 import subprocess
 import sys
@@ -129,8 +130,9 @@ def test_search_meets_the_target_at_every_point():
     assert pick is not None
     worst = max(lines.total(lines.predicted(m, CAPS, pick, OSR)) for m in per_point.values())
     assert lines.uvrms(worst) <= 50.0
-    assert pick.cu_w == devices.cmim_square(pick.at("cap_typ")["cs"] / 32 * (1 - 1e-9)) or \
-        abs(pick.at("cap_typ")["cu"] * 32 / pick.at("cap_typ")["cs"] - 1) < 0.01
+    c = pick.at("cap_typ")
+    assert c["cu"] * 32 / c["cs"] == pytest.approx(1.0, abs=0.01)  # DAC1 gain 1
+    assert c["ci"] == c["cs"]  # k1 = 1
     assert sizing.search(per_point, CAPS, LOOP, target_uvrms=5.0) is None
 
 
@@ -300,9 +302,8 @@ def copy_project(tmp_path):
 
 def run_check(project):
     return subprocess.run([sys.executable, "-m", "dufringsizer.budget.ktc"], cwd=project, capture_output=True,
-                          text=True, env={"PATH": shutil.os.environ["PATH"], "PYTHONPATH": str(project),
-                                          "PDK_ROOT": shutil.os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                          "HOME": str(project)})
+                          text=True, env={"PATH": os.environ["PATH"], "PYTHONPATH": str(project),
+                                          "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "HOME": str(project)})
 
 
 def test_unpatched_tool_passes_the_ktc_line(tmp_path):

@@ -4,7 +4,6 @@ Each run is one deck in its own folder under build/budget, with the kit's
 .spiceinit beside it, one thread, and a figure list that must be complete.
 """
 import concurrent.futures
-import math
 import os
 import re
 import shutil
@@ -272,12 +271,18 @@ def check_operating_point(point, phi1, reset):
         _check_range(f"{point} phi1 {key}", phi1[key], 0.59, 0.61)
 
 
-def run_point(point, capacitors, design, netlist_text, build):
-    folder = Path(build) / point[0]
+def fresh_folder(folder):
+    """An empty run folder with the kit's .spiceinit beside the deck."""
+    folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(ringamp.SPICEINIT, folder / ".spiceinit")
+    return folder
+
+
+def run_point(point, capacitors, design, netlist_text, build):
+    folder = fresh_folder(Path(build) / point[0])
     (folder / "ringamp_probed.spice").write_text(probed_netlist(netlist_text, capacitors))
     values = tokens(point, capacitors, design)
     result = {"point": point[0], "mos": point[1], "res": point[2], "cap": point[3], "temp": point[4]}

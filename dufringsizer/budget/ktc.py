@@ -12,7 +12,6 @@ Exit 0 when both lines pass, 1 when either fails, 2 when the check cannot run.
 """
 import argparse
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -53,11 +52,7 @@ def evaluate(figures, cs_w, temp_c):
 
 
 def run(cs_w, build=benches.BUILD / "ktc"):
-    build = Path(build)
-    if build.exists():
-        shutil.rmtree(build)
-    build.mkdir(parents=True)
-    shutil.copy(ringamp.SPICEINIT, build / ".spiceinit")
+    build = benches.fresh_folder(build)
     capacitors = benches.Capacitors(cs_w, cs_w, cs_w, cs_w, cs_w)
     values = {"@MOS@": POINT[1], "@RES@": POINT[2], "@CAP@": POINT[3], "@TEMP@": str(POINT[4]),
               "@CS_W@": f"{capacitors.cs_w:g}"}

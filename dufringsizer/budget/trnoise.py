@@ -35,7 +35,6 @@ from pathlib import Path
 
 import numpy
 
-from dufringsizer import ringamp
 from dufringsizer.budget import benches, lines
 from dufringsizer.budget.benches import BenchError, Capacitors
 
@@ -130,25 +129,17 @@ def input_referred(ci_d, capacitors, cap_corner):
     return c["ci"] * ci_d / c["cs"]
 
 
-def _run(folder, values, seed):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(ringamp.SPICEINIT, folder / ".spiceinit")
-    benches.write_deck("trnoise.sp", dict(values, **{"@SEED@": str(seed)}), folder)
-    figures, seconds = benches.run_deck(folder, "trnoise.sp", FIGURES)
-    return figures, seconds
-
-
 def check(point_name, seeds=SEEDS, workers=None, record=RECORD, build=benches.BUILD / "trnoise_check", only=None):
     """Transient variance over seeds against the budget's total (or one source's lines) at one point."""
     from dufringsizer import design as design_file
     from dufringsizer import schematic
+    from dufringsizer.model import load_loop
 
     capacitors, measured, lines_ = load_round(record)
     if point_name not in measured:
         raise BenchError(f"the budget record has no point {point_name}")
     m = measured[point_name]
-    loop = design_file.read_toml(schematic.DESIGN)["loop"]
-    osr = float(loop["osr"])
+    osr = load_loop(schematic.DESIGN).osr
     build = Path(build)
     if build.exists():
         shutil.rmtree(build)
@@ -165,12 +156,12 @@ def check(point_name, seeds=SEEDS, workers=None, record=RECORD, build=benches.BU
     probed = benches.probed_netlist(netlist.read_text(), capacitors)
 
     def one(seed):
-        folder = build / f"seed{seed}"
-        folder.mkdir(parents=True)
+        folder = benches.fresh_folder(build / f"seed{seed}")
         (folder / "ringamp_probed.spice").write_text(probed)
         source = "silent.inc" if seed == 0 else "sources.inc"
         shutil.copy(build / source, folder / source)
-        return _run(folder, dict(values, **{"@SOURCES@": source}), seed)
+        benches.write_deck("trnoise.sp", dict(values, **{"@SOURCES@": source, "@SEED@": str(seed)}), folder)
+        return benches.run_deck(folder, "trnoise.sp", FIGURES)
 
     workers = workers or os.cpu_count() or 1
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
