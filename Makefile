@@ -72,8 +72,7 @@ ktc-check: venv
 	$(PYTHON) -m dufringsizer.budget.ktc
 
 budget-trnoise: netlist
-	$(PYTHON) -m dufringsizer.budget.trnoise --point tt_27
-	$(PYTHON) -m dufringsizer.budget.trnoise --point ss_125
+	$(PYTHON) -m dufringsizer.budget.trnoise --points tt_27 ss_125
 
 budget-report: venv
 	$(PYTHON) -m dufringsizer.budget.figures

@@ -359,6 +359,12 @@ def test_trnoise_refuses_a_missing_record(tmp_path):
         trnoise.load_round(bad)
 
 
+@pytest.mark.parametrize("first_seed, seeds", [(0, 16), (1, 1)])
+def test_trnoise_check_refuses_the_reference_seed_and_a_single_run(first_seed, seeds):
+    with pytest.raises(BenchError, match="silent reference"):
+        trnoise.check("tt_27", seeds=seeds, first_seed=first_seed)
+
+
 def test_input_referred_takes_ci_only():
     c = CAPS.at("cap_typ")
     assert trnoise.input_referred(1e-3, CAPS, "cap_typ") == pytest.approx(1e-3 * c["ci"] / c["cs"])

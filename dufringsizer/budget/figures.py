@@ -95,7 +95,9 @@ def trnoise_rows():
     for path in sorted(benches.BUILD.glob("trnoise_*.json")):
         result = json.loads(path.read_text())
         what = result.get("only") or "all sources"
-        rows.append(f"| {result['point']} | {what} | {result['seeds']} | {result['transient_uvrms']:.1f} | "
+        first = result.get("first_seed", 1)
+        seeds = f"{first} to {first + result['seeds'] - 1}"
+        rows.append(f"| {result['point']} | {what} | {seeds} | {result['transient_uvrms']:.1f} | "
                     f"{result['budget_uvrms']:.1f} | {result['difference_db']:+.2f} | "
                     f"{result['residue_uvrms']:.1f} | {'passes' if result['passes'] else 'fails'} | "
                     f"{result['seconds']:.1f} | {made(path)} |")

@@ -43,7 +43,7 @@ def ktc_differential(capacitance, temp_kelvin):
 
 
 def _positive(where, value):
-    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise BenchError(f"{where} must be a positive measured figure, got {value!r}")
     return float(value)
 
@@ -86,6 +86,11 @@ def cs_line(phase_excess, capacitance, temp_kelvin, osr):
     return sum(phase_excess) * ktc_differential(capacitance, temp_kelvin) / osr
 
 
+def dac_line(f_ref, f_vcm, cs, cu, temp_kelvin, osr):
+    """The DAC1 line: the 31 units' charge noise of both phases over Cs squared."""
+    return (f_ref + f_vcm) * ktc_differential(cs, temp_kelvin) * DAC1_UNITS * cu / cs / osr
+
+
 @dataclass(frozen=True)
 class Measured:
     """What the benches gave at one point, reduced to what the lines need."""
@@ -126,7 +131,7 @@ def lines(m, capacitors, osr):
     f = m.f
     return {
         "cs": cs_line((f["in"], f["vcm"]), c["cs"], temp, osr),
-        "dac": (f["ref"] + f["vcm"]) * ktc_differential(c["cs"], temp) * DAC1_UNITS * c["cu"] / c["cs"] / osr,
+        "dac": dac_line(f["ref"], f["vcm"], c["cs"], c["cu"], temp, osr),
         "cc": m.g ** 2 * m.cc_sample / osr,
         "release": f["sum"] * ktc_differential(m.release_capacitance, temp)
         * (m.release_capacitance * m.charge_to_input) ** 2 / osr,
@@ -156,8 +161,7 @@ def predicted(m, reference, candidate, osr, measured_lines=None):
     kT/C lines follow their formulas with the measured F. The C_C line keeps
     the measured reset excess and recomputes g with the summing-node parasitic
     inferred from the measured g. The amplifier and CMFB lines are held at the
-    measured value, which is conservative when the capacitors grow; the sizes
-    are then measured again.
+    measured value; the search's pick is then measured again.
     """
     if measured_lines is None:
         measured_lines = lines(m, reference, osr)
@@ -169,7 +173,7 @@ def predicted(m, reference, candidate, osr, measured_lines=None):
     f = m.f
     return {
         "cs": cs_line((f["in"], f["vcm"]), new["cs"], temp, osr),
-        "dac": (f["ref"] + f["vcm"]) * ktc_differential(new["cs"], temp) * DAC1_UNITS * new["cu"] / new["cs"] / osr,
+        "dac": dac_line(f["ref"], f["vcm"], new["cs"], new["cu"], temp, osr),
         "cc": g_new ** 2 * f_reset * ktc_differential(new["cc"], temp) / osr,
         "release": measured_lines["release"] * (old["cs"] / new["cs"]) ** 2,
         "amplifier": measured_lines["amplifier"],

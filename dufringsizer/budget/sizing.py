@@ -10,6 +10,7 @@ of its capacitance, and returns the least measured set that meets the
 target (or the lowest total when none does).
 """
 import math
+import time
 from dataclasses import dataclass
 
 from dufringsizer.budget import benches, lines
@@ -79,8 +80,6 @@ def search(measured, reference, loop, target_uvrms=SIZING_TARGET_UVRMS):
 
 
 def measure(capacitors, design, netlist_text, loop, points=benches.POINTS, workers=None, build=benches.BUILD):
-    import time
-
     start = time.monotonic()
     results = benches.run(capacitors, design, netlist_text, points, workers, build)
     measured = {row["point"]: lines.measured(row, capacitors) for row in results}

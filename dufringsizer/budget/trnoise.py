@@ -17,7 +17,7 @@ leaves part of it on C_C and phi1 adds its own, so the transient carries the
 C_C, amplifier and CMFB lines together, with the real reset and amplify
 times, where the budget takes each from a static .noise.
 
-    python -m dufringsizer.budget.trnoise [--point tt_27] [--seeds 256] [--only core]
+    python -m dufringsizer.budget.trnoise [--points tt_27 ss_125] [--seeds 256] [--only core]
 
 runs one reset and one amplify phase per seed with the sources of one
 point, and compares the input-referred variance with the budget's total
@@ -129,12 +129,15 @@ def input_referred(ci_d, capacitors, cap_corner):
     return c["ci"] * ci_d / c["cs"]
 
 
-def check(point_name, seeds=SEEDS, workers=None, record=RECORD, build=benches.BUILD / "trnoise_check", only=None):
+def check(point_name, seeds=SEEDS, workers=None, record=RECORD, build=benches.BUILD / "trnoise_check", only=None,
+          first_seed=1):
     """Transient variance over seeds against the budget's total (or one source's lines) at one point."""
     from dufringsizer import design as design_file
     from dufringsizer import schematic
     from dufringsizer.model import load_loop
 
+    if first_seed < 1 or seeds < 2:
+        raise BenchError("seed 0 is the silent reference run: the seeds must start at 1 or more, at least two")
     capacitors, measured, lines_ = load_round(record)
     if point_name not in measured:
         raise BenchError(f"the budget record has no point {point_name}")
@@ -165,7 +168,7 @@ def check(point_name, seeds=SEEDS, workers=None, record=RECORD, build=benches.BU
 
     workers = workers or os.cpu_count() or 1
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        runs = list(pool.map(one, range(seeds + 1)))
+        runs = list(pool.map(one, [0, *range(first_seed, first_seed + seeds)]))
     reference = runs[0][0]
     errors = numpy.array([input_referred(f["ci_d"] - reference["ci_d"], capacitors, point[3]) for f, _ in runs[1:]])
     residue = numpy.array([f["sum_d"] - reference["sum_d"] for f, _ in runs[1:]])
@@ -175,7 +178,7 @@ def check(point_name, seeds=SEEDS, workers=None, record=RECORD, build=benches.BU
     keys = SOURCES[only][1] if only else tuple(lines_[point_name])
     budget = sum(lines_[point_name][key] for key in keys) * osr
     difference = 10 * math.log10(transient / budget)
-    return {"point": point_name, "seeds": seeds, "only": only, "transient_uvrms": 1e6 * math.sqrt(transient),
+    return {"point": point_name, "seeds": seeds, "first_seed": first_seed, "only": only, "transient_uvrms": 1e6 * math.sqrt(transient),
             "budget_uvrms": 1e6 * math.sqrt(budget), "difference_db": difference,
             "passes": abs(difference) <= TOLERANCE_DB, "residue_uvrms": 1e6 * float(numpy.sqrt(numpy.mean(residue ** 2))),
             "seconds": max(s for _, s in runs)}
@@ -183,25 +186,31 @@ def check(point_name, seeds=SEEDS, workers=None, record=RECORD, build=benches.BU
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dufringsizer.budget.trnoise")
-    parser.add_argument("--point", default="tt_27")
+    parser.add_argument("--points", nargs="+", default=["tt_27"], help="budget points, each checked in turn")
     parser.add_argument("--seeds", type=int, default=SEEDS)
+    parser.add_argument("--first-seed", type=int, default=1, help="seeds run from here, one a run")
     parser.add_argument("--workers", type=int)
     parser.add_argument("--only", choices=sorted(SOURCES), help="one source alone, against its own lines")
     arguments = parser.parse_args(argv)
-    try:
-        result = check(arguments.point, arguments.seeds, arguments.workers, only=arguments.only)
-    except BenchError as error:
-        print(f"trnoise check cannot run: {error}", file=sys.stderr)
-        return 2
-    name = f"trnoise_{result['point']}" + (f"_{arguments.only}" if arguments.only else "") + ".json"
-    (benches.BUILD / name).write_text(json.dumps(result, indent=1))
-    verdict = "passes" if result["passes"] else "fails"
-    what = f" ({arguments.only} alone)" if arguments.only else ""
-    print(f"trnoise check at {result['point']}{what} {verdict}: {result['seeds']} seeds give "
-          f"{result['transient_uvrms']:.1f} uVrms a cycle at the input against the budget's "
-          f"{result['budget_uvrms']:.1f} uVrms, {result['difference_db']:+.2f} dB (within {TOLERANCE_DB:g} dB); "
-          f"summing-node residue {result['residue_uvrms']:.1f} uVrms; slowest run {result['seconds']:.1f} s")
-    return 0 if result["passes"] else 1
+    failed = False
+    for point in arguments.points:
+        try:
+            result = check(point, arguments.seeds, arguments.workers, only=arguments.only,
+                           first_seed=arguments.first_seed)
+        except BenchError as error:
+            print(f"trnoise check cannot run: {error}", file=sys.stderr)
+            return 2
+        name = (f"trnoise_{result['point']}" + (f"_{arguments.only}" if arguments.only else "")
+                + (f"_from{arguments.first_seed}" if arguments.first_seed != 1 else "") + ".json")
+        (benches.BUILD / name).write_text(json.dumps(result, indent=1))
+        verdict = "passes" if result["passes"] else "fails"
+        failed |= not result["passes"]
+        what = f" ({arguments.only} alone)" if arguments.only else ""
+        print(f"trnoise check at {result['point']}{what} {verdict}: {result['seeds']} seeds give "
+              f"{result['transient_uvrms']:.1f} uVrms a cycle at the input against the budget's "
+              f"{result['budget_uvrms']:.1f} uVrms, {result['difference_db']:+.2f} dB (within {TOLERANCE_DB:g} dB); "
+              f"summing-node residue {result['residue_uvrms']:.1f} uVrms; slowest run {result['seconds']:.1f} s")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
