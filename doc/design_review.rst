@@ -26,9 +26,14 @@ First review
      - Budget lines for the C_C reset sample and for the summing node released
        from vcm. First cut moves to Cs = 31 Cu = Ci = 4 pF and C_C = 5 pF a side,
        sized to 50 uVrms at the worst point.
-     - Not built yet. The noise budget with its unit tests and the trnoise
-       cross-check come with the noise budget, the noise row with the noise
-       bench (both on signoff/pending).
+     - The noise budget (noise budget notes): tests/test_budget.py checks the
+       lines against the hand formulas (test_lines_follow_the_plan_formulas,
+       test_ktc_of_one_picofarad_at_300_kelvin). The C_C line comes from .noise
+       of the reset configuration through the measured g, the release line
+       from the measured release capacitance. The trnoise transient reads
+       +3.1 dB at tt, 27 C and +2.8 dB at ss, 125 C over the budget, from the
+       ring amplifier's own noise, so the amplifier line stays on
+       signoff/pending; the noise row comes with the noise bench (pending).
    * - R2
      - The paper's resistive CMFB holds the output common mode at the core trip
        point, 80 to 106 mV below vcm over the nine points.
@@ -47,8 +52,11 @@ First review
      - The kT/C line compares the per-phase differential 2 kT/Cs with .noise of
        the differential sampling network within 0.5 dB. The phase count has its
        own line.
-     - Not built yet. Comes with the noise budget and the ktc_factor fault
-       (pending).
+     - make ktc-check (dufringsizer.budget.ktc) reads +0.13 dB on both lines;
+       tests/test_budget.py runs it on the tool and on a copy with the
+       ktc_factor patch (test_unpatched_tool_passes_the_ktc_line,
+       test_ktc_factor_fault_fails_the_ktc_line), and signoff/integrator1.toml
+       plants the same patch as a [[fault]].
    * - R4
      - Behind C_C the differential loop gain is zero at DC, a 1 MOhm CMFB
        resistor costs 12 dB at ss, -40 C, and ngspice exits 0 from a wrong
@@ -58,9 +66,10 @@ First review
        output to core input and probes at the core output. The CMFB resistors
        are sized against the rest output resistance of stage 3. Static benches
        check their operating point.
-     - R_S sizing in the ringamp sizing notes. The dc_gain row and the bench
-       test with a planted wrong operating point come with the loop-gain bench
-       (pending).
+     - R_S sizing in the ringamp sizing notes. The noise budget's static
+       benches hold the rest point with DC-only inductors and fail on a wrong
+       one (tests/test_budget.py: test_wrong_operating_point_fails). The
+       dc_gain row and its bench test come with the loop-gain bench (pending).
    * - R5
      - The first block equation paired u[n-1] with v[n-1], which the phases
        cannot realise. The STF peaks to 2.24 and the largest amplify step
@@ -102,8 +111,9 @@ First review
      - high
      - The offset row runs 30 samples at tt, 27 C. Each bench gets a time-point
        budget and its measured seconds a run.
-     - The CI run time in the README's development notes. The bench budgets
-       come with each bench.
+     - The CI run time in the README's development notes. The noise budget
+       records its seconds per ngspice run (noise budget notes); the bench
+       budgets come with each bench.
 
 Second review
 -------------

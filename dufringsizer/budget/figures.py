@@ -42,7 +42,7 @@ def made(path):
 def lines_png(round_, path, limit_uvrms):
     """Each line's rms at every point, stacked as powers, with the sizing target and the limit."""
     names = list(round_.lines)
-    figure, axes = pyplot.subplots(figsize=FIGURE_SIZE)
+    figure, axes = pyplot.subplots(figsize=(8.4, 3.6))
     bottom = numpy.zeros(len(names))
     for key, title in lines.LINES:
         power = numpy.array([round_.lines[name][key] for name in names]) * 1e12
@@ -52,14 +52,33 @@ def lines_png(round_, path, limit_uvrms):
                                 (limit_uvrms, "-", "noise row")):
         axes.axhline(value ** 2, color="k", ls=style, lw=0.8)
         axes.text(len(names) - 0.5, value ** 2, f" {label} {value:g} uVrms", fontsize=7, va="bottom", ha="right")
+    transients = transient_totals()
+    for index, name in enumerate(names):
+        for k, value in enumerate(transients.get(name, [])):
+            axes.plot(index, value, "kD", ms=4, label="transient, trnoise sources" if (index, k) == (
+                names.index(next(n for n in names if n in transients)), 0) else None)
     axes.set_ylabel("in-band power (uVrms^2)")
     axes.set_title(f"noise budget lines, {sizing.describe(round_.capacitors)}", fontsize=8)
     axes.tick_params(axis="x", labelsize=7, rotation=30)
-    axes.legend(fontsize=6, loc="upper left")
-    axes.set_ylim(0, 1.25 * limit_uvrms ** 2)
+    axes.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    top = max([1.25 * limit_uvrms ** 2] + [1.1 * v for values in transients.values() for v in values])
+    axes.set_ylim(0, top)
     figure.tight_layout()
     figure.savefig(path, dpi=110)
     pyplot.close(figure)
+
+
+def transient_totals():
+    """In-band power (uVrms^2) of each all-source transient comparison, by point."""
+    from dufringsizer.model import load_loop
+
+    osr = load_loop(report.ROOT / "design" / "integrator1.toml").osr
+    totals = {}
+    for path in sorted(benches.BUILD.glob("trnoise_*.json")):
+        result = json.loads(path.read_text())
+        if not result.get("only"):
+            totals.setdefault(result["point"], []).append(result["transient_uvrms"] ** 2 / osr)
+    return totals
 
 
 def densities_png(round_, points, path):

@@ -4,6 +4,8 @@ dufringsizer sizes low-noise switched-capacitor delta-sigma loops built on ring 
 
 The tool's first step is a phase-level behavioural model of that loop, dufringsizer.model, which settles the loop coefficients and the largest amplify-phase step that the first integrator must settle. Its notes are in doc/model/.
 
+Its second step is the noise budget, dufringsizer.budget, which measures the excess noise of each switch network and the ring amplifier's noise by ngspice .noise at the nine points of the specification, sizes the sampling, DAC1, integrating and offset capacitors (cap_cmim) to 50 uVrms at the worst point, and writes trnoise sources for transient benches. Its notes are in doc/budget/; they also hold a transient check that reads the budget 2.8 to 3.1 dB low, which stays on signoff/pending.
+
 The first cell through layout and sign-off is the pseudo-differential ring amplifier `ringamp`: two three-inverter cores with R_OS between the stage 2 drains, an offset capacitor C_C at each core input, and a resistive common-mode feedback that feeds the output common mode into the summing nodes, so it is referred to vcm. Its sizes are hand sizes for now, kept in design/integrator1.toml, which the schematic, the netlist and the layout all read.
 
 ## Getting started
@@ -15,6 +17,7 @@ Two commands on a fresh machine. Each installs its Python packages into a local 
 | `make` | builds every netlist and layout from source and runs `signoff run signoff/integrator1.toml` |
 | `make test` | runs the tests (pytest) |
 | `make model` | runs the behavioural loop at its defaults (`dufringsizer model`, OSR 16, -4.32 dBFS) and prints the SNDR |
+| `make budget` | runs the noise budget (`dufringsizer budget`), prints its table and writes the capacitor sizes into design/integrator1.toml |
 
 The project needs these tools on the machine: ngspice, KLayout, Magic, Netgen, xschem, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`. `signoff` runs the kit's DRC and LVS, extracts parasitics, runs the project's benches on the extracted netlists at the corners and holds each figure against the specification table. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on signoff/pending.
 
@@ -26,10 +29,11 @@ The Makefile sets `PDK=ihp-sg13g2`, because `$PDK` defaults to another kit on th
 |---|---|
 | dufringsizer/ | the Python package (device rules, design file loader, schematic writer, command line) |
 | dufringsizer/model/ | the behavioural model of the loop, its sympy transfers, the coefficient study and a packaged loop variant |
+| dufringsizer/budget/ | the noise budget: its ngspice runs, lines, capacitor sizing, kT/C check, trnoise sources and figures |
 | dufringsizer/layout/ | klayout.db device primitives, their test cells and the cell layout scripts |
 | xschem/ | schematics and symbols |
 | design/ | the design file with every size and value |
-| benches/ | sizing runs now, sign-off benches later |
+| benches/ | ngspice decks: ring-amplifier sizing runs and the noise budget's runs now, sign-off benches later |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | doc/ | design review table and design notes |
 | tests/ | pytest, with tests/cases for the project's own inputs, tests/fixtures for files from elsewhere and tests/faults for planted patches |
@@ -43,6 +47,7 @@ The specification is locked in signoff/integrator1.limits.toml, which signoff/in
 - ngspice runs use one thread each (`OMP_NUM_THREADS=1`), one run folder per worker and fixed seeds.
 - Every transistor is drawn with fingers of at most 5 um. dufringsizer.devices derives the finger count and refuses any size outside the lv model range, and both schematic and layout call it.
 - `dufringsizer model` takes the loop from the [loop] section of design/integrator1.toml, with options for OSR, amplitude, input frequency, DWA, mismatch, seed, sample count and the first integrator's non-idealities, and `--plot` writes the spectrum. `make coefficients` reruns the coefficient study and writes the [loop] section, and `make model-report` regenerates doc/model/figures.md and its plots.
+- `make budget` runs three decks at each of the nine points for each set of capacitors it tries (0.3 to 1.8 s a deck on one thread, 9 to 13 s a round on 8 cores), and stops after one round when the design file's sizes still meet the target. `make ktc-check` is the prediction check's kT/C line, which the ktc_factor fault must fail. `make budget-trnoise` (about 10 minutes on 8 cores) and `make budget-report` regenerate the transient comparison and doc/budget/figures.md; they are not part of CI.
 - `make model-benchmark` measured 2.8 to 3.5 M samples/s over five runs for 2^16 samples on one thread of the 2.0 GHz Xeon of the development machine. The kernel is compiled by numba.
 - `make sizing` reruns the ring-amplifier sizing benches at the eleven points of doc/ringamp_sizing.md (about 1 minute with 3 workers). `make schematic` writes the sizes of design/integrator1.toml into xschem/ringamp.sch, and `make netlist` refuses a schematic that disagrees with the design file.
 - CI (.ci/run) installs the virtual environment, builds every view, runs `make test`, then runs `signoff run signoff/integrator1.toml` whole and fails unless the verdict is PASS or OPEN. A run of .ci/run on a clean clone with an empty HOME took 108 to 128 s over two runs on the 8-core development machine, of which the tests took 38 to 47 s, signoff about 20 s (DRC 15 s) and the package installation (numba, sympy and matplotlib among them) most of the rest.
