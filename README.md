@@ -4,7 +4,7 @@ dufringsizer sizes low-noise switched-capacitor delta-sigma loops built on ring 
 
 The tool's first step is a phase-level behavioural model of that loop, dufringsizer.model, which settles the loop coefficients and the largest amplify-phase step that the first integrator must settle. Its notes are in doc/model/.
 
-Its second step is the noise budget, dufringsizer.budget, which measures the excess noise of each switch network and the ring amplifier's noise by ngspice .noise at the nine points of the specification, sizes the sampling, DAC1, integrating and offset capacitors (cap_cmim) to 50 uVrms at the worst point, and writes trnoise sources for transient benches. Its notes are in doc/budget/; they also hold a transient check that reads the budget 2.8 to 3.1 dB low, which stays on signoff/pending.
+Its second step is the noise budget, dufringsizer.budget, which measures the excess noise of each switch network and the ring amplifier's noise by ngspice .noise at the nine points of the specification, sizes the sampling, DAC1, integrating and offset capacitors (cap_cmim) to 50 uVrms at the worst point, and writes trnoise sources for transient benches. Its notes are in doc/budget/; they also hold a transient check that reads the budget 2.6 to 4.3 dB low, which stays on signoff/pending.
 
 The first cell through layout and sign-off is the pseudo-differential ring amplifier `ringamp`: two three-inverter cores with R_OS between the stage 2 drains, an offset capacitor C_C at each core input, and a resistive common-mode feedback that feeds the output common mode into the summing nodes, so it is referred to vcm. Its sizes are hand sizes for now, kept in design/integrator1.toml, which the schematic, the netlist and the layout all read.
 
