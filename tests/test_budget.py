@@ -427,6 +427,18 @@ def test_budget_command_prints_the_table(capsys):
     assert "| Cs, sampling and transfer |" in out and "| C_C reset sample |" in out
     assert "tt_27 (uVrms)" in out and "meets the noise row (at most 60 uVrms)" in out
     assert "round 1:" in out and "round 2:" not in out
+    for point in benches.POINTS:
+        text = (benches.BUILD / "trnoise" / f"{point[0]}.inc").read_text()
+        assert f"at {point[0]}, written by dufringsizer budget" in text and text.count("trnoise(") == 8
+
+
+def test_a_figure_missing_from_ngspice_fails(tmp_path):
+    folder = benches.fresh_folder(tmp_path / "run")
+    (folder / "deck.sp").write_text("* one figure only\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n"
+                                    "let h_in = v(a)\nprint h_in\n.endc\n.end\n")
+    assert benches.run_deck(folder, "deck.sp", ["h_in"])[0]["h_in"] == pytest.approx(1.0)
+    with pytest.raises(BenchError, match="h_cc"):
+        benches.run_deck(folder, "deck.sp", ["h_in", "h_cc"])
 
 
 def test_figures_need_run_times():

@@ -39,7 +39,7 @@ Findings from the run:
 - **The worst point is ss, 125 C**, not ff, 125 C with cap bcs as the plan expected. The capacitor corner moves the kT/C lines by 10%, but the C_C sample and the amplifier line grow most at ss, 125 C: the C_C sample reads 2.06 kT/C_C there against 0.05 at ff, -40 C.
 - **The input transmission gate** reads F = 1.86 to 1.88 at 0.95 V, where its pMOS carries most of the conductance, against 1.40 at mid-rail. The pMOS unit switch to vrefp reads 1.85 to 1.87, the nMOS switches 1.01 to 1.04. These are the PSP models' figures at zero drain-source voltage.
 - **The C_C sample** is not F_reset kT/C_C with F_reset of a switch (1.02 to 1.04): the reset loop suppresses the switch's own noise and the sample is the core's noise, 0.05 to 2.06 times kT/C_C after the weighting.
-- **g** reads 2.05 to 2.07 and **h_in** 0.97 to 1.00, except 0.885 at ff, -40 C and 0.959 at ff, 27 C, where the rest-point loop gain at 1 MHz is lowest.
+- **g** reads 2.05 to 2.07 and **h_in** 0.97 to 1.00, except 0.885 at ff, -40 C and 0.959 at ff, 27 C, where the rest-point loop gain at 1 MHz is lowest. By hand, g = (Cs + 31 Cu + Cp) / Cs = (3.451 + 3.342 + 0.3) / 3.451 = 2.055 against 2.061 measured at tt, 27 C, and h_in = Ci / Cs = 1 against 0.988; the release capacitance (517 to 572 fF) was not compared with a hand figure.
 
 ## Prediction check, kT/C line
 
