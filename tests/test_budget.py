@@ -281,10 +281,15 @@ def test_ktc_phase_count_catches_a_lost_phase():
     assert rows == {"kT/C line": True, "phase count": False}
 
 
-@pytest.mark.parametrize("tool, spice", [(0.0, 1e-9), (1e-9, -1e-9), (1e-9, float("nan"))])
-def test_ktc_compare_refuses_bad_figures(tool, spice):
-    with pytest.raises(BenchError):
-        ktc.compare(tool, spice)
+@pytest.mark.parametrize("tool, spice", [(0.0, 1e-9), (1e-9, -1e-9), (1e-9, float("nan")), (1e-9, None)])
+def test_compare_refuses_bad_figures(tool, spice):
+    with pytest.raises(BenchError, match="positive power"):
+        lines.compare_db(tool, spice, 0.5)
+
+
+@pytest.mark.parametrize("offset_db, ok", [(1.49, True), (-1.49, True), (1.51, False), (-1.51, False)])
+def test_trnoise_tolerance_in_both_directions(offset_db, ok):
+    assert lines.compare_db(1e-9, 1e-9 * 10 ** (offset_db / 10), trnoise.TOLERANCE_DB)[1] == ok
 
 
 def test_ktc_capacitor_must_match():

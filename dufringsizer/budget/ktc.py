@@ -11,7 +11,6 @@ phase count is checked on its own (design review R3).
 Exit 0 when both lines pass, 1 when either fails, 2 when the check cannot run.
 """
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -23,15 +22,6 @@ from dufringsizer.budget.benches import BenchError
 TOLERANCE_DB = 0.5
 POINT = ringamp.POINTS[1]  # tt, 27 C
 FIGURES = ["v2_phi2", "v2_phi1", "c_cs"]
-
-
-def compare(tool, spice, tolerance_db=TOLERANCE_DB):
-    """Difference in dB of ngspice over the tool, and whether it lies within the tolerance."""
-    for name, value in (("tool", tool), ("ngspice", spice)):
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise BenchError(f"the {name} figure of the kT/C check must be a positive power, got {value!r}")
-    difference = 10 * math.log10(spice / tool)
-    return difference, abs(difference) <= tolerance_db
 
 
 def evaluate(figures, cs_w, temp_c):
@@ -46,7 +36,7 @@ def evaluate(figures, cs_w, temp_c):
     rows = []
     for name, tool, spice in (("kT/C line", per_phase, figures["v2_phi2"]),
                               ("phase count", both, figures["v2_phi2"] + figures["v2_phi1"])):
-        difference, ok = compare(tool, spice)
+        difference, ok = lines.compare_db(tool, spice, TOLERANCE_DB, "kT/C check")
         rows.append((name, tool, spice, difference, ok))
     return rows
 

@@ -148,6 +148,15 @@ def uvrms(power):
     return 1e6 * math.sqrt(power)
 
 
+def compare_db(reference, measured, tolerance_db, what="noise comparison"):
+    """Difference in dB of a measured power over a reference one, and whether it lies within the tolerance."""
+    for name, value in (("reference", reference), ("measured", measured)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise BenchError(f"the {name} figure of the {what} must be a positive power, got {value!r}")
+    difference = 10 * math.log10(measured / reference)
+    return difference, abs(difference) <= tolerance_db
+
+
 def worst(per_point):
     """Name of the point with the largest total; per_point maps point names to line dictionaries."""
     if not per_point:

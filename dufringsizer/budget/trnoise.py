@@ -173,15 +173,13 @@ def check(point_name, seeds=SEEDS, workers=None, record=RECORD, build=benches.BU
     errors = numpy.array([input_referred(f["ci_d"] - reference["ci_d"], capacitors, point[3]) for f, _ in runs[1:]])
     residue = numpy.array([f["sum_d"] - reference["sum_d"] for f, _ in runs[1:]])
     transient = float(numpy.mean(errors ** 2))
-    if not math.isfinite(transient) or transient <= 0:
-        raise BenchError(f"the transients read no noise at {point_name}: the sources did not act")
     keys = SOURCES[only][1] if only else tuple(lines_[point_name])
     budget = sum(lines_[point_name][key] for key in keys) * osr
-    difference = 10 * math.log10(transient / budget)
-    return {"point": point_name, "seeds": seeds, "first_seed": first_seed, "only": only, "transient_uvrms": 1e6 * math.sqrt(transient),
-            "budget_uvrms": 1e6 * math.sqrt(budget), "difference_db": difference,
-            "passes": abs(difference) <= TOLERANCE_DB, "residue_uvrms": 1e6 * float(numpy.sqrt(numpy.mean(residue ** 2))),
-            "seconds": max(s for _, s in runs)}
+    difference, passes = lines.compare_db(budget, transient, TOLERANCE_DB, f"trnoise check at {point_name}")
+    return {"point": point_name, "seeds": seeds, "first_seed": first_seed, "only": only,
+            "transient_uvrms": 1e6 * math.sqrt(transient), "budget_uvrms": 1e6 * math.sqrt(budget),
+            "difference_db": difference, "passes": passes,
+            "residue_uvrms": 1e6 * float(numpy.sqrt(numpy.mean(residue ** 2))), "seconds": max(s for _, s in runs)}
 
 
 def main(argv=None):
