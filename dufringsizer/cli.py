@@ -103,7 +103,7 @@ def coefficients(arguments):
 def budget(arguments):
     from dufringsizer import design as design_file
     from dufringsizer import schematic
-    from dufringsizer.budget import report, sizing
+    from dufringsizer.budget import benches, report, sizing, trnoise
     from dufringsizer.model import load_loop
 
     data = design_file.load(arguments.config)
@@ -122,10 +122,8 @@ def budget(arguments):
     print(report.points_table(chosen))
     seconds = max(max(row.values()) for row in chosen.seconds_per_deck.values())
     print(f"\nslowest deck {seconds:.2f} s; {len(rounds)} rounds of {len(chosen.lines)} points")
-    report.record(chosen, sizing.benches.BUILD / "budget.json")
-    from dufringsizer.budget import trnoise
-
-    includes = sizing.benches.BUILD / "trnoise"
+    report.record(chosen, benches.BUILD / "budget.json")
+    includes = benches.BUILD / "trnoise"
     trnoise.write_includes(chosen.capacitors, chosen.measured, loop.osr, includes)
     print(f"trnoise sources of each point written to {includes}")
     meets_target = chosen.worst_uvrms <= sizing.SIZING_TARGET_UVRMS

@@ -199,11 +199,12 @@ def read_raw(path):
 
 
 def cds_weight(frequency, fs=FS_HZ):
-    """Weight of the reset's correlated double sampling, half a period apart, capped at 1.
+    """Weight of the reset's correlated double sampling, half a period apart.
 
-    Below about fs/3 the sample on C_C and the amplify sample share their noise
-    and it cancels as 4 sin^2(pi f / 2 fs); above, each configuration's noise
-    is counted once, in its own line.
+    Below fs/3 the sample on C_C and the amplify sample share their noise and
+    it cancels as 4 sin^2(pi f / 2 fs), which reaches 1 at fs/3; from there
+    on the weight is 1 and each configuration's noise is counted once, in
+    its own line.
     """
     frequency = numpy.asarray(frequency, dtype=float)
     return numpy.where(frequency >= fs / 3, 1.0, 4 * numpy.sin(numpy.pi * frequency / (2 * fs)) ** 2)
@@ -244,9 +245,8 @@ def split_noise(path, fs=FS_HZ):
     summed = sum(parts.values())
     if abs(summed - total) > 0.01 * total:
         raise BenchError(f"{path}: device noise adds up to {summed:.4g} V^2 against a total of {total:.4g} V^2")
-    cmfb = sum(value for name, value in parts.items() if CMFB.search("." + name))
-    return {"total": total, "cmfb": cmfb, "rest": total - cmfb,
-            "unweighted": integrate(frequency, vectors["onoise_spectrum"])}
+    cmfb = sum(value for name, value in parts.items() if CMFB.search(name))
+    return {"total": total, "cmfb": cmfb, "rest": total - cmfb}
 
 
 # ONE POINT

@@ -1,6 +1,5 @@
 """Budget table, design-file section and the noise row's limit."""
 import json
-import tomllib
 from pathlib import Path
 
 from dufringsizer import design
@@ -92,17 +91,18 @@ def write(path, capacitors, why):
     lines_[found[0]] = (f"c_c = {{ w = {capacitors.cc_w!r}, l = {capacitors.cc_l!r} }}  "
                         f"# {pf:.3g} pF, set by dufringsizer budget")
     text = "\n".join(lines_) + "\n"
+    # read back through the design loader before the file is replaced
+    trial = path.with_name(path.name + ".new")
+    trial.write_text(text)
     try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"the sizes written to {path} are not valid TOML: {error}") from None
-    back = data.get("capacitors", {})
-    ring = data.get("ringamp", {}).get("c_c", {})
-    read = Capacitors(back.get("cs", {}).get("w"), back.get("cu", {}).get("w"), back.get("ci", {}).get("w"),
-                      ring.get("w"), ring.get("l"))
+        read = from_design(design.load(trial))
+    except design.DesignError as error:
+        trial.unlink()
+        raise BenchError(f"the sizes written to {path} do not load: {error}") from None
     if read != capacitors:
+        trial.unlink()
         raise BenchError(f"the sizes written to {path} do not read back as written")
-    path.write_text(text)
+    trial.replace(path)
 
 
 def from_design(data):

@@ -26,7 +26,7 @@ Each line is input-referred, differential and in-band. A sampled white noise spr
 - **Phi1 deck** (phi1.sp). The ring-amplifier cell with Cs, 31 Cu, Ci, 0.3 pF of summing-node parasitic (a stand-in for the wiring and switch junctions until extraction) and the 1 pF load. DC-only inductors hold the operating point, core output to core input and summing node to vcm (design review R4), and the deck checks it: both inductors within 1 mV, output between 0.3 and 0.9 V, stage 1 between 5 and 2000 uA, summing nodes at vcm within 10 mV. The noise is read on Ci differentially at the capacitors' inner nodes, split by device into the CMFB resistors and the rest, and referred to the input by h_in, the measured transfer from the Cs bottom plates to Ci at 1 MHz. g is the transfer from a source in series with C_C over h_in, and q_in the transfer from charge on the summing nodes over h_in.
 - **Reset deck** (reset.sp). The same cell in reset with the summing nodes on vcm gives the noise across C_C. A second copy, with the reset open and the summing node on the off summing-node switch, gives the capacitance C_rel that the phi2e switch samples as it opens.
 - The cell is a probed copy of build/netlist/ringamp.spice: C_C's core side and the reset switch's core side become ports, so the benches can put a zero-volt or a trnoise source there. The copy refuses a netlist whose lines it does not find once each.
-- **Weighting.** The static phi1 and reset spectra carry the flicker noise of the core and a steep low-frequency rise of the floating summing node (0.89 mV on Ci when integrated from 1 kHz at tt, 27 C). The reset stores the core's slow noise on C_C and the amplify phase takes it off again half a period later, so below fs/3 each spectrum is weighted by 4 sin^2(pi f / 2 fs); above fs/3 each configuration is counted once, in its own line. The density plot shows the weight. This assumes that the reset tracks the core's noise; the transient below shows that it does not fully.
+- **Weighting.** The static phi1 and reset spectra carry the flicker noise of the core and a steep low-frequency rise of the floating summing node (in the density plot of the run of 2026-12-20 the phi1 density at tt, 27 C reaches 44 uV/rtHz at 1 kHz, against 11 nV/rtHz at 10 MHz). The reset stores the core's slow noise on C_C and the amplify phase takes it off again half a period later, so below fs/3 each spectrum is weighted by 4 sin^2(pi f / 2 fs); above fs/3 each configuration is counted once, in its own line. The density plot shows the weight. This assumes that the reset tracks the core's noise; the transient below shows that it does not fully.
 
 ![phi1 and reset noise densities at the worst point and at tt, 27 C](densities.png)
 
