@@ -101,10 +101,12 @@ First review
        reads 1.27 mA where eight fingers read 0.78 mA, with no warning.
      - high
      - Fingers of at most 5 um. The finger count is derived in one function
-       that refuses any size outside the model range, and schematic and layout
-       both call it.
-     - tests/test_devices.py (a finger just past 10 um is refused) and LVS of
-       the ringamp cell and the primitive test cells.
+       that refuses any size outside the model range, checked on the size as
+       written, and any size off the 5 nm grid, and schematic and layout both
+       call it.
+     - tests/test_devices.py (a finger just past 10 um, a finger of 0.148 um and
+       an off-grid total are refused) and LVS of the ringamp cell and the
+       primitive test cells.
    * - R8
      - 270 offset samples of a 576-device netlist would take 51 to 90 minutes
        on 2 cores.
@@ -156,7 +158,7 @@ that held for the plan is listed.
        capacitor on each output (1 pF a side until the second integrator is
        sized).
      - The case holds for the hand-sized ringamp. At tt, 27 C its sizing step
-       bench reads +0.76 mV at 9 ns unloaded and -1.47 mV with 1 pF a side
+       bench reads +0.94 mV at 9 ns unloaded and -1.67 mV with 1 pF a side
        (ringamp sizing notes, output load). The sizing runs carry the load.
        The step and clocked benches are pending, with this rule in the
        pending reason.

@@ -35,17 +35,32 @@ def check_lv(w_finger, l):
     return w_finger, l
 
 
+def on_grid(name, value):
+    """Refuse a size in um that is not a whole number of grid steps."""
+    steps = value / GRID_UM
+    if abs(steps - round(steps)) > 1e-6:
+        raise DeviceError(f"{name} {value:g} um is off the {GRID_UM * 1000:g} nm grid")
+    return round(round(steps) * GRID_UM, 3)
+
+
 def mos_fingers(w, l, finger_max=FINGER_MAX_UM):
     """Finger count and finger width for a total width w (um).
 
-    The finger width is snapped to the layout grid, so the drawn total is
-    ng times that width, and schematic and layout both take it from here.
+    Sizes are taken as given, so a total that does not split into equal
+    on-grid fingers is refused rather than moved. Schematic and layout both
+    take ng and the finger width from here.
     """
     w = _number("w", w)
     ng = max(1, math.ceil(w / finger_max - 1e-9))
-    w_finger = round(w / ng / GRID_UM) * GRID_UM
-    check_lv(w_finger, l)
-    return ng, round(w_finger, 3)
+    check_lv(w / ng, l)
+    on_grid("l", l)
+    try:
+        w_finger = on_grid("w per finger", w / ng)
+    except DeviceError as error:
+        lower = math.floor(w / ng / GRID_UM + 1e-6) * GRID_UM * ng
+        raise DeviceError(f"{error} ({ng} fingers of w {w:g} um); the nearest drawable totals are "
+                          f"{lower:g} and {lower + GRID_UM * ng:g} um") from None
+    return ng, w_finger
 
 
 # CAP_CMIM

@@ -1,5 +1,3 @@
-import math
-
 import pytest
 
 from dufringsizer.devices import DeviceError, check_lv, mos_fingers
@@ -8,15 +6,29 @@ from dufringsizer.devices import DeviceError, check_lv, mos_fingers
 def test_fingers_of_at_most_five_um():
     assert mos_fingers(4.0, 1.0) == (1, 4.0)
     assert mos_fingers(5.0, 1.0) == (1, 5.0)
-    assert mos_fingers(5.005, 1.0) == (2, 2.5)
-    ng, w_finger = mos_fingers(32.0, 0.13)
-    assert ng == 7
-    assert w_finger <= 5.0
+    assert mos_fingers(5.01, 1.0) == (2, 2.505)
+    assert mos_fingers(31.99, 0.13) == (7, 4.57)
 
 
-def test_finger_snapped_to_grid():
-    ng, w_finger = mos_fingers(32.0, 0.13)
-    assert math.isclose(w_finger / 0.005, round(w_finger / 0.005), abs_tol=1e-6)
+@pytest.mark.parametrize("w, nearest", [(5.005, "5 and 5.01 um"), (32.0, "31.99 and 32.025 um")])
+def test_fingers_off_the_grid_are_refused(w, nearest):
+    with pytest.raises(DeviceError, match=f"off the 5 nm grid .* nearest drawable totals are {nearest}"):
+        mos_fingers(w, 1.0)
+
+
+def test_length_off_the_grid_is_refused():
+    with pytest.raises(DeviceError, match="l 0.1334 um is off the 5 nm grid"):
+        mos_fingers(1.0, 0.1334)
+
+
+def test_range_is_checked_before_any_rounding():
+    # both were rounded into range and accepted before
+    with pytest.raises(DeviceError, match="w per finger 0.148 um is outside"):
+        mos_fingers(0.148, 1.0)
+    with pytest.raises(DeviceError, match="w per finger 10.0024 um is outside"):
+        mos_fingers(10.0024, 1.0, finger_max=20)
+    assert mos_fingers(0.15, 1.0) == (1, 0.15)
+    assert mos_fingers(10.0, 1.0, finger_max=20) == (1, 10.0)
 
 
 def test_finger_just_past_model_range_is_refused():

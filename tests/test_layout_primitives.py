@@ -56,7 +56,7 @@ def test_mos_refuses_bad_sizes(w, l, message):
 def test_mos_refuses_what_it_cannot_draw():
     with pytest.raises(LayoutError, match="holds no contact"):
         mos(fresh(), "nmos", 0.25, 0.13)
-    with pytest.raises(LayoutError, match="off the 5 nm grid"):
+    with pytest.raises(DeviceError, match="off the 5 nm grid"):
         mos(fresh(), "nmos", 2.0, 0.1334)
     with pytest.raises(LayoutError, match="kind must be"):
         mos(fresh(), "nfet", 2.0, 0.13)

@@ -14,7 +14,7 @@ The `[capacitors]` section holds the first integrator's capacitors a half, each 
 
 The `[loop]` section holds the loop of the behavioural model: quantizer bits, OSR, clock, full scale, the coefficients k1 to k5, the instant at which the k5 branch samples u (in periods after instant n), the first integrator's feedback factor, the DAC1 gain and the reason for the choice. `dufringsizer coefficients --write` writes it, and dufringsizer.model checks it on loading.
 
-An entry starting with `mn` is an nMOS and one starting with `mp` a pMOS. The finger count is not stored. It is derived by `dufringsizer.devices.mos_fingers`, which keeps every finger at or below 5 um and refuses a finger or length outside the lv model range. The drawn total width is then the finger count times the finger width on the 5 nm grid.
+An entry starting with `mn` is an nMOS and one starting with `mp` a pMOS. The finger count is not stored. It is derived by `dufringsizer.devices.mos_fingers`, which keeps every finger at or below 5 um and refuses a finger or length outside the lv model range. The range is checked on the size as written, and a total width that does not split into equal fingers on the 5 nm grid is refused with the two nearest totals that do, so the drawn width is always the width in the file (13.5 um is three fingers of 4.5 um, while 32 um would need seven fingers of 4.5714 um and is refused).
 
 The loader refuses a missing file, a missing section, entry or key, an unknown entry or key, and any value that is not a positive number (a segment count must be a whole number of at least 1). Sections that the tool does not know yet are passed through unchecked.
 
