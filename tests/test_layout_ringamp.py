@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from dufringsizer.devices import mos_fingers
-from dufringsizer.layout import gate_sizes, region, ring_closed, ringamp
+from dufringsizer.layout import gate_sizes, guard_ring, mos, new_layout, rect, region, ring_closed, ringamp
 from dufringsizer.layout.tech import DBU_UM, GRID_UM, LAYERS, TEXT_DATATYPE
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -144,6 +144,183 @@ def test_a_cut_stage1_ring_is_not_found(side):
     activ.clear()
     activ.insert(kept)
     assert _ring_around(top, boxes) is None
+
+
+# TAP RINGS
+# keys: how much of the shape lies under NWell and under pSD
+RING_KINDS = {("all", "none"): "ntap", ("none", "all"): "ptap"}
+GATE_KINDS = {("all", "all"): ("pMOS gate", "ntap"), ("none", "none"): ("nMOS gate", "ptap")}
+
+
+def _cover(shapes, layer):
+    """all, none or part: how much of shapes lies under layer."""
+    if (shapes - layer).is_empty():
+        return "all"
+    return "none" if (shapes & layer).is_empty() else "part"
+
+
+def _where(polygon):
+    return str(polygon.bbox().to_dtype(DBU_UM))
+
+
+def _rings(cell):
+    """(band, opening, kind) of every closed Activ ring in cell and below; kind None when the layers decide none."""
+    well, implant = region(cell, "NWell"), region(cell, "pSD")
+    rings = []
+    for polygon in region(cell, "Activ").each():
+        if polygon.holes() == 1:
+            band = db.Region(polygon)
+            opening = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+            rings.append((polygon, opening, RING_KINDS.get((_cover(band, well), _cover(band, implant)))))
+    return rings
+
+
+def _devices(cell):
+    """(name, ring kind it needs, polygon) of every gate, rppd body and MIM in cell and below."""
+    well, implant = region(cell, "NWell"), region(cell, "pSD")
+    devices = []
+    for polygon in (region(cell, "GatPoly") & region(cell, "Activ")).each():
+        gate = db.Region(polygon)
+        devices.append(GATE_KINDS.get((_cover(gate, well), _cover(gate, implant)), ("gate", None)) + (polygon,))
+    devices += [("rppd body", "ptap", polygon) for polygon in region(cell, "PolyRes").each()]
+    devices += [("MIM", "ptap", polygon) for polygon in region(cell, "MIM").each()]
+    return devices
+
+
+def _ring_problems(cell):
+    """Rings of no kind and devices outside a ring of their kind, one sentence each; empty when all is right."""
+    rings = _rings(cell)
+    problems = [f"the ring at {_where(band)} is neither ntap nor ptap" for band, _, kind in rings if kind is None]
+    for name, needed, polygon in _devices(cell):
+        if needed is None:
+            problems.append(f"the gate at {_where(polygon)} is neither pMOS nor nMOS")
+            continue
+        shape = db.Region(polygon)
+        holding = [(opening, kind) for _, opening, kind in rings if (shape - opening).is_empty()]
+        if not holding:
+            problems.append(f"the {name} at {_where(polygon)} sits in no ring")
+            continue
+
+        # The innermost ring counts: it ties the device, whatever rings lie around it.
+        kind = min(holding, key=lambda ring: ring[0].area())[1]
+        if kind != needed:
+            problems.append(f"the {name} at {_where(polygon)} sits in a ring of kind {kind or 'none'}, not {needed}")
+    return problems
+
+
+def _count(size, names):
+    """Devices of the named entries in both halves: a MOS's fingers, a chain's segments, one MIM."""
+    return 2 * sum(mos_fingers(size[name]["w"], size[name]["l"])[0] if name in MOS else size[name].get("segments", 1)
+                   for name in names)
+
+
+def test_every_device_sits_in_a_ring_of_its_kind(drawn):
+    _, _, top = drawn
+    assert _ring_problems(top) == []
+
+
+def test_the_rings_are_three_ntap_and_six_ptap(drawn):
+    _, _, top = drawn
+    assert collections.Counter(kind for _, _, kind in _rings(top)) == {"ntap": 3, "ptap": 6}
+
+
+@pytest.mark.parametrize("owner, names", [(ringamp.TOP, ("mp1",)), (ringamp.HALF, ringamp.PMOS_RING)],
+                         ids=["mp1", "mp2 mp3"])
+def test_a_pmos_ring_drawn_as_ptap_is_caught(owner, names, monkeypatch):
+    def swapped(cell, kind, *arguments, **options):
+        if cell.name == owner and kind == "ntap":
+            kind = "ptap"
+        return guard_ring(cell, kind, *arguments, **options)
+
+    monkeypatch.setattr(ringamp, "guard_ring", swapped)
+    size = ringamp.sizes(DESIGN)
+    layout = ringamp.draw(size)
+    problems = _ring_problems(layout.cell(ringamp.TOP))
+    assert len(problems) == _count(size, names)
+    assert all(re.fullmatch(r"the pMOS gate at .* sits in a ring of kind ptap, not ntap", problem)
+               for problem in problems)
+
+
+def _drop_ring(layout, owner, device):
+    """Delete from the cell owner the Activ of each ring whose opening holds a device so named. Returns how many."""
+    cell = layout.cell(owner)
+    held = db.Region([polygon for name, _, polygon in _devices(cell) if name == device])
+    activ = cell.shapes(layout.layer(*LAYERS["Activ"]))
+    dropped = [shape for shape in activ.each() if shape.is_polygon() and shape.polygon.holes() == 1
+               and not held.inside(db.Region(db.Polygon(list(shape.polygon.each_point_hole(0))))).is_empty()]
+    for shape in dropped:
+        shape.delete()
+    return len(dropped)
+
+
+@pytest.mark.parametrize("owner, device, names", [
+    (ringamp.TOP, "pMOS gate", ("mp1",)),
+    (ringamp.TOP, "nMOS gate", ("mn1",)),
+    (ringamp.HALF, "pMOS gate", ringamp.PMOS_RING),
+    (ringamp.HALF, "nMOS gate", ringamp.NMOS_RING),
+    (ringamp.HALF, "rppd body", ringamp.CHAINS),
+    (ringamp.TOP, "MIM", ("c_c",)),
+], ids=["mp1", "mn1", "mp2 mp3", "mn_reset mn2 mn3", "resistors", "cap"])
+def test_a_removed_ring_is_caught(owner, device, names):
+    size = ringamp.sizes(DESIGN)
+    layout = ringamp.draw(size)
+    assert _drop_ring(layout, owner, device) == 1
+    problems = _ring_problems(layout.cell(ringamp.TOP))
+    assert len(problems) == _count(size, names)
+    assert all(re.fullmatch(rf"the {device} at .* sits in no ring", problem) for problem in problems)
+
+
+@pytest.mark.parametrize("kind, inner, outer", [("pmos", "ptap", "ntap"), ("nmos", "ntap", "ptap")])
+def test_the_innermost_ring_sets_the_kind(kind, inner, outer):
+    layout = new_layout()
+    cell = layout.create_cell("nested")
+    box = mos(cell, kind, 12.0, 0.5).bbox
+    guard_ring(cell, outer, (box.left - 2.0, box.bottom - 2.0, box.right + 2.0, box.top + 2.0), well="ring")
+    assert _ring_problems(cell) == []
+
+    guard_ring(cell, inner, (box.left - 0.5, box.bottom - 0.5, box.right + 0.5, box.top + 0.5), well="ring")
+    problems = _ring_problems(cell)
+    assert len(problems) == mos_fingers(12.0, 0.5)[0]
+    assert all(re.fullmatch(rf"the {kind[0]}MOS gate at .* sits in a ring of kind {inner}, not {outer}", problem)
+               for problem in problems)
+
+
+def test_an_nmos_in_an_nwell_is_a_gate_of_no_kind():
+    layout = new_layout()
+    cell = layout.create_cell("nmos_in_nwell")
+    box = mos(cell, "nmos", 12.0, 0.5).bbox
+    guard_ring(cell, "ntap", (box.left - 0.5, box.bottom - 0.5, box.right + 0.5, box.top + 0.5))
+    problems = _ring_problems(cell)
+    assert len(problems) == mos_fingers(12.0, 0.5)[0]
+    assert all(re.fullmatch(r"the gate at .* is neither pMOS nor nMOS", problem) for problem in problems)
+
+
+@pytest.mark.parametrize("kind, extra, side, expected", [
+    ("ntap", None, None, "ntap"),
+    ("ptap", None, None, "ptap"),
+    ("ptap", "NWell", "all", None),
+    ("ptap", "NWell", "left", None),
+    ("ntap", "pSD", "all", None),
+    ("ntap", "pSD", "left", None),
+    (None, None, None, None),
+], ids=["ntap", "ptap", "ptap in NWell", "ptap partly in NWell", "ntap under pSD", "ntap partly under pSD",
+        "bare Activ"])
+def test_a_ring_kind_comes_from_its_layers(kind, extra, side, expected):
+    layout = new_layout()
+    cell = layout.create_cell("ring")
+    inner = db.Box(0, 0, 4000, 4000)
+    outer = inner.enlarged(ringamp.RING, ringamp.RING)
+    if kind:
+        guard_ring(cell, kind, (0.0, 0.0, 4.0, 4.0), well="ring")
+    else:
+        cell.shapes(layout.layer(*LAYERS["Activ"])).insert(db.Region(outer) - db.Region(inner))
+    if extra:
+        cover = outer.enlarged(500, 500)
+        rect(cell, extra, cover if side == "all" else db.Box(cover.left, cover.bottom, inner.left, cover.top))
+
+    assert [found for _, _, found in _rings(cell)] == [expected]
+    problems = _ring_problems(cell)
+    assert problems == ([] if expected else ["the ring at (-0.3,-0.3;4.3,4.3) is neither ntap nor ptap"])
 
 
 # BAD DESIGN FILES
