@@ -111,7 +111,7 @@ def budget(arguments):
     loop_values = {"bits": loop.bits, "osr": loop.osr, "k1": loop.k1, "dac1_gain": loop.dac1_gain}
     limit = report.noise_limit()
     start = report.from_design(data) or sizing.from_values(*FIRST_CUT_PF, loop_values)
-    netlist_text = schematic.netlist().read_text()
+    netlist_text = schematic.checked_netlist(data).read_text()
     chosen, rounds = sizing.size(start, data, netlist_text, loop_values, rounds=arguments.rounds,
                                  workers=arguments.workers)
     print()
@@ -182,11 +182,13 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     from dufringsizer.budget import BenchError
     from dufringsizer.design import DesignError
+    from dufringsizer.devices import DeviceError
     from dufringsizer.model import ModelError
+    from dufringsizer.schematic import SchematicError
 
     try:
         return arguments.handler(arguments)
-    except (ModelError, BenchError, DesignError) as error:
+    except (ModelError, BenchError, DesignError, DeviceError, SchematicError) as error:
         print(f"dufringsizer: {error}", file=sys.stderr)
         return 2
 

@@ -14,6 +14,7 @@ import numpy
 
 from dufringsizer import design as design_file
 from dufringsizer import schematic
+from dufringsizer.devices import DeviceError
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "sizing"
@@ -52,12 +53,21 @@ FAILURES = ("singular matrix", "timestep too small", "gmin stepping failed", "er
 FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)")
 
 MAX_WORKERS = 3
-STEP_V = 0.3  # differential output step of the step bench
-LIMIT_CYCLE_MV = 1.0  # tail peak-to-peak that counts as a limit cycle
-FEEDBACK = 4.0 / (4.0 + 4.0 + 4.0 + 0.3)  # Ci over the summing-node capacitance in the step bench
 SETTLE_BAND_MV = 1.0
 STEP_START_NS = 1.5
+TAIL_NS = (101.5, 201.5)  # last 100 ns of the step bench
+LIMIT_CYCLE_MV = 1.0  # tail swing that counts as a limit cycle
+LIMIT_CYCLE_LEGS = 3  # moves of that swing; a creep makes one, an overshoot two
+STEP_TOLERANCE = 0.1  # long-phase output within this fraction of the expected step
 LOAD_PF = 1.0  # second integrator's sampling capacitor on each output, until it is sized
+
+VCM_V = 0.6
+
+# STEP AND CYCLE BENCH NETWORK, EACH HALF
+# Ideal capacitors in pF and the input step on each Cs bottom plate in V.
+STEP_BENCH = {"cs": 4.0, "cu": 4.0, "cp": 0.3, "ci": 4.0, "input_step": 0.15}
+STEP_V = 2 * STEP_BENCH["input_step"] * STEP_BENCH["cs"] / STEP_BENCH["ci"]  # differential output step
+FEEDBACK = STEP_BENCH["ci"] / sum(STEP_BENCH[name] for name in ("cs", "cu", "cp", "ci"))
 
 
 class BenchError(RuntimeError):
@@ -65,7 +75,7 @@ class BenchError(RuntimeError):
 
 
 def parse_figures(text, names):
-    """Figures printed as 'name = value'; every name asked for must be there."""
+    """Figures printed as 'name = value'; every name asked for must be there and finite."""
     for line in text.splitlines():
         if any(marker in line.lower() for marker in FAILURES):
             raise BenchError(f"ngspice reported: {line.strip()}")
@@ -75,36 +85,92 @@ def parse_figures(text, names):
         if not match:
             continue
         try:
-            figures[match.group(1)] = float(match.group(2))
+            value = float(match.group(2))
         except ValueError:
             raise BenchError(f"unreadable figure in line: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"figure {match.group(1)} is not a number: {line.strip()}")
+        figures[match.group(1)] = value
     missing = [name for name in names if name not in figures]
     if missing:
         raise BenchError(f"figures missing from the log: {', '.join(missing)}")
     return figures
 
 
-def settle_time_ns(path, band_mv=SETTLE_BAND_MV):
-    """Time from the phi1 edge after which the differential output stays within band of its last value."""
+def confirm_step(final_v, expected_v=STEP_V, tolerance=STEP_TOLERANCE):
+    """Refuse a long-phase differential output that is not the step the bench applies."""
+    if not math.isfinite(final_v) or abs(final_v - expected_v) > tolerance * expected_v:
+        raise BenchError(f"long-phase output {final_v:.4g} V is not the {expected_v:g} V step "
+                         f"within {tolerance:.0%}, so the amplifier did not take the step")
+    return final_v
+
+
+def read_step(path):
+    """Time (ns) and the two outputs (V) of the step bench's waveform file."""
     path = Path(path)
     if not path.exists() or not path.read_text().strip():
         raise BenchError(f"{path} holds no waveform")
-    data = numpy.loadtxt(path)
-    if data.ndim != 2 or data.shape[0] < 10:
+    try:
+        data = numpy.loadtxt(path)
+    except ValueError as error:
+        raise BenchError(f"{path} is not a waveform: {error}") from None
+    if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] < 4:
         raise BenchError(f"{path} holds no waveform")
-    time_ns = data[:, 0] * 1e9
-    differential = data[:, 1] - data[:, 3]
-    outside = numpy.abs(differential - differential[-1]) * 1e3 > band_mv
-    if not outside.any():
-        return 0.0
-    return float(time_ns[numpy.nonzero(outside)[0][-1]] - STEP_START_NS)
+    if not numpy.isfinite(data).all():
+        raise BenchError(f"{path} holds values that are not numbers")
+    return data[:, 0] * 1e9, data[:, 1], data[:, 3]
+
+
+def settle_time_ns(path, band_mv=SETTLE_BAND_MV):
+    """Time from the phi1 edge at which the differential output enters the band about its last value for good."""
+    time_ns, outp, outn = read_step(path)
+    differential = outp - outn
+    confirm_step(differential[-1])
+    outside = numpy.nonzero(numpy.abs(differential - differential[-1]) * 1e3 > band_mv)[0]
+    if not len(outside):
+        raise BenchError(f"{path}: the differential output never leaves the band about its last value")
+    return float(time_ns[outside[-1] + 1] - STEP_START_NS)
+
+
+def legs(values, swing):
+    """Monotonic moves of at least swing, counted as a zigzag; a creep makes one, an oscillation two a period."""
+    count, direction = 0, 0
+    high = low = values[0]
+    for value in values[1:]:
+        high, low = max(high, value), min(low, value)
+        if direction <= 0 and value - low >= swing:
+            count, direction, high = count + 1, 1, value
+        elif direction >= 0 and high - value >= swing:
+            count, direction, low = count + 1, -1, value
+    return count
+
+
+def tail(path, swing_mv=LIMIT_CYCLE_MV):
+    """Peak-to-peak (mV) and zigzag legs over the tail of each output, their difference and common mode."""
+    time_ns, outp, outn = read_step(path)
+    window = (time_ns >= TAIL_NS[0]) & (time_ns <= TAIL_NS[1])
+    if window.sum() < 10 or time_ns[-1] < TAIL_NS[1]:
+        raise BenchError(f"{path} does not reach the end of the tail at {TAIL_NS[1]} ns")
+    signals = {"vd": outp - outn, "vc": (outp + outn) / 2, "outp": outp, "outn": outn}
+    result = {}
+    for name, values in signals.items():
+        values = values[window] * 1e3
+        result[f"tail_{name}_pp_mv"] = float(values.max() - values.min())
+        result[f"tail_{name}_legs"] = legs(values, swing_mv)
+    result["limit_cycle"] = any(result[f"tail_{name}_legs"] >= LIMIT_CYCLE_LEGS for name in signals)
+    return result
 
 
 def write_deck(template, point, folder, load_pf=LOAD_PF):
     name, mos, res, cap, temp = point
     text = (BENCHES / template).read_text()
-    for token, value in (("@MOS@", mos), ("@RES@", res), ("@CAP@", cap), ("@TEMP@", str(temp)),
-                         ("@LOAD@", f"{load_pf:g}p"), ("@NETLIST@", "ringamp.spice")):
+    bench = STEP_BENCH
+    tokens = [("@MOS@", mos), ("@RES@", res), ("@CAP@", cap), ("@TEMP@", str(temp)),
+              ("@LOAD@", f"{load_pf:g}p"), ("@NETLIST@", "ringamp.spice"),
+              ("@CS@", f"{bench['cs']:g}p"), ("@CU@", f"{bench['cu']:g}p"), ("@CP@", f"{bench['cp']:g}p"),
+              ("@CI@", f"{bench['ci']:g}p"), ("@VIN_P@", f"{VCM_V - bench['input_step']:g}"),
+              ("@VIN_N@", f"{VCM_V + bench['input_step']:g}")]
+    for token, value in tokens:
         text = text.replace(token, value)
     if "@" in re.sub(r"@n\.\S+", "", text):
         raise BenchError(f"{template} still holds a placeholder")
@@ -138,7 +204,15 @@ def run_point(point, netlist=NETLIST, build=BUILD, load_pf=LOAD_PF):
             raise BenchError(f"{point[0]} {deck}: {error}") from None
         result.update(figures)
         result[f"{deck}_seconds"] = round(seconds, 2)
-    result["settle_ns"] = settle_time_ns(folder / "step.txt")
+    try:
+        confirm_step(result["vd_end"])
+        result["settle_ns"] = settle_time_ns(folder / "step.txt")
+        result.update(tail(folder / "step.txt"))
+    except BenchError as error:
+        raise BenchError(f"{point[0]} step: {error}") from None
+    if abs(result["tail_vd_pp_mv"] - result["tail_pp_mv"]) > 0.01 + 0.01 * result["tail_pp_mv"]:
+        raise BenchError(f"{point[0]} step: the waveform's tail of {result['tail_vd_pp_mv']:.3f} mV "
+                         f"disagrees with the deck's {result['tail_pp_mv']:.3f} mV")
     return result
 
 
@@ -170,14 +244,14 @@ def variant_netlist(design, folder):
     for suffix in (".sch", ".sym"):
         shutil.copy(schematic.SCHEMATIC.with_suffix(suffix), folder / f"ringamp{suffix}")
     schematic.update(folder / "ringamp.sch", design)
-    return schematic.netlist(folder / "ringamp.sch", folder)
+    return schematic.checked_netlist(design, folder / "ringamp.sch", folder)
 
 
 # TABLE
 def gain_db(final):
     """Open-loop gain implied by the long-phase output of the step bench."""
     shortfall = STEP_V - final
-    if final <= 0 or shortfall <= 0:
+    if not math.isfinite(final) or final <= 0 or shortfall <= 0:
         raise BenchError(f"long-phase output {final} V does not lie below the {STEP_V} V step")
     return 20 * math.log10(final / shortfall / FEEDBACK)
 
@@ -185,20 +259,21 @@ def gain_db(final):
 def table(results):
     lines = [
         "| Point | MOS, res, cap, temp | I1 (uA) | I2 (uA) | I3 (uA) | MN3 Vgs / Vth (V) | MP3 Vsg / Vth (V) "
-        "| ro3 (kOhm) | Error at 9 ns (mV) | Settled to 1 mV (ns) | Tail p-p (mV) | Static pair (uA) "
+        "| ro3 (kOhm) | Error at 9 ns (mV) | Settled to 1 mV (ns) | Tail p-p, diff / cm (mV) | Static pair (uA) "
         "| Cycle pair (uA) | Long-phase output (V) | Gain estimate (dB) |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in results:
         corner = f"{row['mos'][4:]}, {row['res'][4:]}, {row['cap'][4:]}, {row['temp']} C"
-        if row["tail_pp_mv"] >= LIMIT_CYCLE_MV:
+        if row["limit_cycle"]:
             gain = "limit cycle"
         else:
             gain = f"{gain_db(row['vd_end']):.1f}"
         lines.append(
             f"| {row['point']} | {corner} | {row['i1_p_ua']:.1f} | {row['i2_p_ua']:.1f} | {row['i3n_p_ua']:.2f} "
             f"| {row['vgs_mn3_p']:.3f} / {row['vth_mn3_p']:.3f} | {row['vsg_mp3_p']:.3f} / {row['vth_mp3_p']:.3f} "
-            f"| {row['ro3_p_kohm']:.0f} | {row['error_mv']:+.2f} | {row['settle_ns']:.1f} | {row['tail_pp_mv']:.2f} "
+            f"| {row['ro3_p_kohm']:.0f} | {row['error_mv']:+.2f} | {row['settle_ns']:.1f} "
+            f"| {row['tail_vd_pp_mv']:.2f} / {row['tail_vc_pp_mv']:.2f} "
             f"| {row['supply_ua']:.0f} | {row['cycle_supply_ua']:.0f} | {row['vd_end']:.4f} "
             f"| {gain} |"
         )
@@ -207,6 +282,7 @@ def table(results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dufringsizer.ringamp")
+    parser.add_argument("--design", default=str(schematic.DESIGN), help="design file")
     parser.add_argument("--points", nargs="*", help="point names, default all")
     parser.add_argument("--workers", type=int, default=MAX_WORKERS)
     parser.add_argument("--set", action="append", default=[], metavar="ENTRY.KEY=VALUE",
@@ -226,14 +302,19 @@ def main(argv=None):
             parser.error(f"unknown points {', '.join(unknown)}")
         points = [known[name] for name in arguments.points]
 
+    # The runs take the committed schematic, so it must hold the sizes of the design file.
     workers = max(1, min(arguments.workers, MAX_WORKERS))
-    if arguments.set:
-        build = BUILD / arguments.name
-        design = override(design_file.load(schematic.DESIGN), arguments.set)
-        netlist = variant_netlist(design, build / "xschem")
-    else:
-        build = BUILD / arguments.name if arguments.load != LOAD_PF else BUILD
-        netlist = schematic.netlist()
+    try:
+        design = design_file.load(arguments.design)
+        if arguments.set:
+            build = BUILD / arguments.name
+            netlist = variant_netlist(override(design, arguments.set), build / "xschem")
+        else:
+            build = BUILD / arguments.name if arguments.load != LOAD_PF else BUILD
+            netlist = schematic.checked_netlist(design)
+    except (design_file.DesignError, schematic.SchematicError, DeviceError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
 
     start = time.monotonic()
     results = run(points, workers, netlist, build, arguments.load)

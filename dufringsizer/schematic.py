@@ -43,7 +43,11 @@ def _um(value):
 
 
 def expected(design):
-    """Attributes that every sized instance must carry, keyed by instance stem."""
+    """Every attribute that each sized instance must carry, keyed by instance stem.
+
+    Chains also carry the nets of their two end labels under "labels", which
+    is not an attribute of the instance.
+    """
     ringamp = design["ringamp"]
     result = {}
     for half, nets in HALVES.items():
@@ -52,10 +56,13 @@ def expected(design):
             ng, finger = mos_fingers(size["w"], size["l"])
             result[stem + half.upper()] = {
                 "kind": "mos",
-                "model": design_file.model(entry),
-                "w": _um(ng * finger),
+                "name": stem + half.upper(),
                 "l": _um(size["l"]),
+                "w": _um(ng * finger),
                 "ng": str(ng),
+                "m": "1",
+                "model": design_file.model(entry),
+                "spiceprefix": "X",
             }
 
         for stem, (entry, top, bottom) in _chains(half, nets).items():
@@ -73,12 +80,22 @@ def expected(design):
                 "name": name,
                 "w": _um(size["w"]),
                 "l": _um(size["l"]),
+                "model": "rppd",
+                "body": "vss",
+                "spiceprefix": "X",
+                "b": "0",  # the kit's LVS drops b, so only this check holds it
+                "m": "1",
                 "labels": {f"l_{inner}_p": top_net, f"l_{inner}_m": bottom_net},
             }
 
         size = ringamp["c_c"]
-        result["CC" + half.upper()] = {"kind": "cmim", "w": _um(size["w"]), "l": _um(size["l"])}
+        result["CC" + half.upper()] = {"kind": "cmim", "name": "CC" + half.upper(), "model": "cap_cmim",
+                                       "w": _um(size["w"]), "l": _um(size["l"]), "m": "1", "spiceprefix": "X"}
     return result
+
+
+def _attributes(values):
+    return {key: value for key, value in values.items() if key not in ("kind", "labels")}
 
 
 # XSCHEM FILE HANDLING
@@ -139,7 +156,10 @@ def read_instances(path):
     for _, _, head, body in _elements(text):
         attributes = _parse(body)
         if "name" in attributes:
-            instances[_stem(attributes["name"])] = (head, attributes)
+            stem = _stem(attributes["name"])
+            if stem in instances:
+                raise SchematicError(f"{path} names {stem} twice")
+            instances[stem] = (head, attributes)
     return instances
 
 
@@ -159,16 +179,8 @@ def update(path, design):
         name = attributes.get("name", "")
         stem = _stem(name)
         if stem in wanted:
-            values = wanted[stem]
             found.add(stem)
-            attributes["w"] = values["w"]
-            attributes["l"] = values["l"]
-            if values["kind"] == "mos":
-                attributes["ng"] = values["ng"]
-                attributes["model"] = values["model"]
-            if values["kind"] == "rppd":
-                attributes["name"] = values["name"]
-            attributes["m"] = "1"
+            attributes.update(_attributes(wanted[stem]))
         elif name in labels:
             found.add(name)
             attributes["lab"] = labels[name]
@@ -185,6 +197,9 @@ def update(path, design):
     path.write_text("".join(pieces))
 
 
+PIN_SYMBOLS = ("ipin.sym", "opin.sym", "iopin.sym", "lab_pin.sym")
+
+
 def check(path, design):
     """Differences between the schematic at path and the design, as lines."""
     instances = read_instances(path)
@@ -195,18 +210,136 @@ def check(path, design):
             problems.append(f"{stem}: missing from {path}")
             continue
         _, attributes = instances[stem]
-        keys = ["w", "l"] + (["ng", "model"] if values["kind"] == "mos" else [])
-        keys += ["name"] if values["kind"] == "rppd" else []
-        for key in keys:
-            if attributes.get(key) != values[key]:
-                problems.append(f"{stem}: {key} is {attributes.get(key)} in the schematic, {values[key]} in the design")
-        if attributes.get("m", "1") != "1":
-            problems.append(f"{stem}: m is {attributes['m']}, only 1 is drawn")
+        needed = _attributes(values)
+        for key in sorted(set(needed) | set(attributes)):
+            if attributes.get(key) != needed.get(key):
+                problems.append(f"{stem}: {key} is {attributes.get(key)} in the schematic, "
+                                f"{needed.get(key)} in the design")
         for label, net in values.get("labels", {}).items():
             if label not in instances:
                 problems.append(f"{label}: missing from {path}")
             elif instances[label][1].get("lab") != net:
                 problems.append(f"{label}: net is {instances[label][1].get('lab')}, the chain needs {net}")
+
+    for stem, (head, _) in sorted(instances.items()):
+        if stem not in wanted and not any(symbol in head for symbol in PIN_SYMBOLS):
+            problems.append(f"{stem}: an instance that the design does not hold")
+    return problems
+
+
+# EXPECTED NETLIST
+# Terminal order of the kit's symbols: MOS d g s b, rppd plus minus body, cap_cmim plus minus.
+PORTS = ("inp", "inn", "outp", "outn", "phir", "vdd", "vss")
+MOS_NETS = {
+    "mn_reset": ("out", "phir", "a", "vss"),
+    "mp1": ("b", "a", "vdd", "vdd"), "mn1": ("b", "a", "vss", "vss"),
+    "mp2": ("cp", "b", "vdd", "vdd"), "mn2": ("cn", "b", "vss", "vss"),
+    "mp3": ("out", "cp", "vdd", "vdd"), "mn3": ("out", "cn", "vss", "vss"),
+}
+SUFFIX = {"": 1.0, "u": 1e-6}
+
+
+def expected_netlist(design):
+    """Instance name: (nets, model, parameters) of the netlist that the design implies."""
+    result = {}
+    for stem, values in expected(design).items():
+        half = stem[-1].lower()
+        nets = dict(HALVES[half], a=f"a{half}", b=f"b{half}", phir="phir", vdd="vdd", vss="vss")
+        if values["kind"] == "mos":
+            entry = next(key for key, name in MOS_NAMES.items() if name + stem[-1] == stem)
+            result[f"X{stem}"] = (tuple(nets[net] for net in MOS_NETS[entry]), values["model"],
+                                  {key: values[key] for key in ("w", "l", "ng", "m")})
+        elif values["kind"] == "cmim":
+            result[f"X{stem}"] = ((nets["a"], nets["in"]), "cap_cmim", {key: values[key] for key in ("w", "l", "m")})
+        else:
+            entry, top, bottom = _chains(half, nets)[stem]
+            count = design["ringamp"][entry]["segments"]
+            inner = stem.lower()
+            parameters = {key: values[key] for key in ("w", "l", "m", "b")}
+            if count == 1:
+                result[f"X{stem}"] = ((top, bottom, "vss"), "rppd", parameters)
+                continue
+            for index in range(count):
+                upper = top if index == count - 1 else f"{inner}[{index}]"
+                lower = bottom if index == 0 else f"{inner}[{index - 1}]"
+                result[f"X{stem}[{index}]"] = ((upper, lower, "vss"), "rppd", parameters)
+    return result
+
+
+def read_netlist(path):
+    """Ports and instances of the one .subckt in an xschem netlist; a line it cannot read is an error."""
+    path = Path(path)
+    if not path.exists():
+        raise SchematicError(f"netlist {path} not found")
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    ports, instances, inside = None, {}, False
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            if ports is not None:
+                raise SchematicError(f"{path} holds more than one .subckt")
+            ports, inside = tuple(words[2:]), True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            split = next((index for index, word in enumerate(words[1:], 1) if "=" in word), len(words))
+            parameters = {}
+            for word in words[split:]:
+                key, equals, value = word.partition("=")
+                if not equals or not key or not value:
+                    raise SchematicError(f"{path}: cannot read {word!r} in: {line}")
+                parameters[key] = value
+            if split < 3 or words[0] in instances:
+                raise SchematicError(f"{path}: cannot read: {line}")
+            instances[words[0]] = (tuple(words[1:split - 1]), words[split - 1], parameters)
+        else:
+            raise SchematicError(f"{path}: cannot read: {line}")
+    if ports is None or inside:
+        raise SchematicError(f"{path} holds no complete .subckt")
+    return ports, instances
+
+
+def _same(left, right):
+    """Equal parameter values, numbers compared by value with their unit suffix."""
+    numbers = []
+    for text in (left, right):
+        match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(\w*)", str(text), re.IGNORECASE)
+        if not match or match.group(2).lower() not in SUFFIX:
+            return left == right
+        numbers.append(float(match.group(1)) * SUFFIX[match.group(2).lower()])
+    return abs(numbers[0] - numbers[1]) <= 1e-9 * max(abs(numbers[0]), abs(numbers[1]))
+
+
+def check_netlist(path, design):
+    """Differences between an xschem netlist of the cell and the netlist that the design implies."""
+    ports, instances = read_netlist(path)
+    wanted = expected_netlist(design)
+    problems = []
+    if ports != PORTS:
+        problems.append(f"ports are {' '.join(ports)}, the cell needs {' '.join(PORTS)}")
+    for name in sorted(set(wanted) - set(instances)):
+        problems.append(f"{name}: missing from the netlist")
+    for name in sorted(set(instances) - set(wanted)):
+        problems.append(f"{name}: an instance that the design does not hold")
+    for name in sorted(set(wanted) & set(instances)):
+        nets, model, parameters = instances[name]
+        want_nets, want_model, want_parameters = wanted[name]
+        if nets != want_nets:
+            problems.append(f"{name}: connects {' '.join(nets)}, the design needs {' '.join(want_nets)}")
+        if model != want_model:
+            problems.append(f"{name}: model is {model}, the design needs {want_model}")
+        for key in sorted(set(parameters) | set(want_parameters)):
+            if key not in parameters or key not in want_parameters or not _same(parameters[key], want_parameters[key]):
+                problems.append(f"{name}: {key} is {parameters.get(key)} in the netlist, "
+                                f"{want_parameters.get(key)} in the design")
     return problems
 
 
@@ -232,10 +365,21 @@ def netlist(schematic_path=SCHEMATIC, out_dir=NETLIST_DIR):
     environment = dict(os.environ, PDK="ihp-sg13g2")
     run = subprocess.run(command, cwd=schematic_path.parent, env=environment, capture_output=True, text=True)
     if run.returncode != 0 or not target.exists():
-        raise SchematicError(f"xschem failed on {schematic_path}: {run.stderr.strip()}")
+        raise SchematicError(f"xschem exited with {run.returncode} on {schematic_path}: {run.stderr.strip()}")
     text = target.read_text()
     if f".subckt {schematic_path.stem} " not in text:
         raise SchematicError(f"{target} has no .subckt {schematic_path.stem}")
+    return target
+
+
+def checked_netlist(design, schematic_path=SCHEMATIC, out_dir=NETLIST_DIR):
+    """Netlist the schematic after checking it against the design, then check the netlist too."""
+    problems = check(schematic_path, design)
+    if not problems:
+        target = netlist(schematic_path, out_dir)
+        problems = check_netlist(target, design)
+    if problems:
+        raise SchematicError(f"{schematic_path} disagrees with the design:\n  " + "\n  ".join(problems))
     return target
 
 
@@ -250,14 +394,17 @@ def main(argv=None):
     design = design_file.load(arguments.design)
     if not arguments.check:
         update(arguments.schematic, design)
-    problems = check(arguments.schematic, design)
+    try:
+        if arguments.netlist:
+            print(checked_netlist(design, arguments.schematic))
+            return 0
+        problems = check(arguments.schematic, design)
+    except SchematicError as error:
+        print(error, file=sys.stderr)
+        return 1
     for line in problems:
         print(line, file=sys.stderr)
-    if problems:
-        return 1
-    if arguments.netlist:
-        print(netlist(arguments.schematic))
-    return 0
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":

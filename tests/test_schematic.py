@@ -94,21 +94,124 @@ def test_multiline_attributes_are_read(sized, drawing):
 def test_xschem_netlist(sized, tmp_path):
     netlist = schematic.netlist(schematic.SCHEMATIC, tmp_path).read_text()
     assert ".subckt ringamp inp inn outp outn phir vdd vss\n" in netlist
+    assert schematic.check_netlist(tmp_path / "ringamp.spice", sized) == []
 
+    # MP1P: 13.5 um in fingers of at most 5 um is 3 fingers of 4.5 um
     ringamp = sized["ringamp"]
-    for stem in schematic.MOS_NAMES:
-        for half in "PN":
-            pattern = rf"^X{schematic.MOS_NAMES[stem]}{half} (\S+ ){{4}}(sg13_lv_\w+) w=(\S+)u l=(\S+)u ng=(\d+) m=1$"
-            match = re.search(pattern, netlist, re.MULTILINE)
-            assert match, f"{stem}{half} missing"
-            assert match.group(2) == design.model(stem)
-            assert float(match.group(3)) == pytest.approx(ringamp[stem]["w"], abs=0.01)
-            assert float(match.group(4)) == pytest.approx(ringamp[stem]["l"])
+    assert ringamp["mp1"] == {"w": 13.5, "l": 0.25}
+    pattern = r"^XMP1P (\S+) (\S+) (\S+) (\S+) sg13_lv_pmos w=(\S+) l=(\S+) ng=(\S+) m=1$"
+    match = re.search(pattern, netlist, re.MULTILINE)
+    assert match.groups() == ("bp", "ap", "vdd", "vdd", "13.5u", "0.25u", "3")
+    match = re.search(r"^XMRN (\S+) (\S+) (\S+) (\S+) sg13_lv_nmos w=1u l=0.13u ng=1 m=1$", netlist, re.MULTILINE)
+    assert match.groups() == ("outn", "phir", "an", "vss")
 
-    for entry, stem in (("r_os", "ROS"), ("r_s", "RS"), ("r_f", "RF")):
-        lines = re.findall(rf"^X{stem}[PN]\S* .* vss rppd w=(\S+)u l=(\S+)u m=1 b=0$", netlist, re.MULTILINE)
-        assert len(lines) == 2 * ringamp[entry]["segments"]
-        assert {float(l) for _, l in lines} == {ringamp[entry]["l"]}
+    # each chain is a row of straight segments, b = 0
+    lines = re.findall(r"^XRSP\[(\d+)\] (\S+) (\S+) vss rppd w=(\S+) l=(\S+) m=1 b=(\S+)$", netlist, re.MULTILINE)
+    assert len(lines) == ringamp["r_s"]["segments"] == 20
+    assert {line[3:] for line in lines} == {("0.5u", "50u", "0")}
+    ends = {int(line[0]): line[1:3] for line in lines}
+    assert ends[19] == ("outp", "rsp[18]") and ends[0] == ("rsp[0]", "cm")
+    assert re.search(r"^XROSN cpn cnn vss rppd w=0.5u l=48u m=1 b=0$", netlist, re.MULTILINE)
 
-    caps = re.findall(r"^XCC([PN]) (a[pn]) (in[pn]) cap_cmim w=(\S+)u l=(\S+)u m=1$", netlist, re.MULTILINE)
-    assert sorted(cap[:3] for cap in caps) == [("N", "an", "inn"), ("P", "ap", "inp")]
+    caps = re.findall(r"^XCC([PN]) (\S+) (\S+) cap_cmim w=(\S+) l=(\S+) m=1$", netlist, re.MULTILINE)
+    assert sorted(caps) == [("N", "an", "inn", "65.015u", "65.015u"), ("P", "ap", "inp", "65.015u", "65.015u")]
+    assert ringamp["c_c"] == {"w": 65.015, "l": 65.015}
+
+
+# FULL CHECK OF THE SCHEMATIC
+def edited(drawing, old, new):
+    text = drawing.read_text()
+    assert text.count(old) == 1, old
+    drawing.write_text(text.replace(old, new))
+    return drawing
+
+
+def test_a_bent_segment_is_reported(sized, drawing):
+    # b=1 simulates each segment about twice as long as the straight one drawn, and the kit's LVS drops b
+    edited(drawing, "name=RSP[19:0] w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0",
+           "name=RSP[19:0] w=0.5u l=50u model=rppd body=vss spiceprefix=X b=1")
+    assert schematic.check(drawing, sized) == ["RSP: b is 1 in the schematic, 0 in the design"]
+    netlist = schematic.netlist(drawing, drawing.parent)
+    problems = schematic.check_netlist(netlist, sized)
+    assert len(problems) == 20
+    assert "XRSP[7]: b is 1 in the netlist, 0 in the design" in problems
+
+
+def test_a_moved_drain_is_reported(sized, drawing):
+    edited(drawing, "{name=l26 sig_type=std_logic lab=outp}", "{name=l26 sig_type=std_logic lab=cpp}")
+    assert schematic.check(drawing, sized) == []
+    problems = schematic.check_netlist(schematic.netlist(drawing, drawing.parent), sized)
+    assert problems == ["XMP3P: connects cpp cpp vdd vdd, the design needs outp cpp vdd vdd"]
+    with pytest.raises(schematic.SchematicError, match="XMP3P: connects cpp"):
+        schematic.checked_netlist(sized, drawing, drawing.parent)
+
+
+def test_an_extra_instance_is_reported(sized, drawing):
+    line = next(line for line in drawing.read_text().splitlines() if "name=MN2P " in line)
+    drawing.write_text(drawing.read_text() + line.replace("name=MN2P ", "name=MN9P ") + "\n")
+    assert schematic.check(drawing, sized) == ["MN9P: an instance that the design does not hold"]
+    with pytest.raises(schematic.SchematicError, match="MN9P: an instance that the design does not hold"):
+        schematic.checked_netlist(sized, drawing, drawing.parent)
+
+
+def test_an_extra_line_in_the_netlist_is_reported(sized, tmp_path):
+    written = schematic.netlist(schematic.SCHEMATIC, tmp_path)
+    extra = "XMN9P cnp bp vss vss sg13_lv_nmos w=1.2u l=0.35u ng=1 m=1\n.ends"
+    written.write_text(written.read_text().replace(".ends", extra))
+    assert schematic.check_netlist(written, sized) == ["XMN9P: an instance that the design does not hold"]
+
+
+def test_a_twice_named_instance_fails(sized, drawing):
+    line = next(line for line in drawing.read_text().splitlines() if "name=MN2P " in line)
+    drawing.write_text(drawing.read_text() + line + "\n")
+    with pytest.raises(schematic.SchematicError, match="names MN2P twice"):
+        schematic.check(drawing, sized)
+
+
+@pytest.mark.parametrize("old, new", [("name=MP3P l=0.13u", "name=MP3P l=0.13u mult=2"),
+                                      (" spiceprefix=X}", "}")])
+def test_an_extra_or_missing_attribute_is_reported(sized, drawing, old, new):
+    text = drawing.read_text()
+    drawing.write_text(text.replace(old, new, 1))
+    assert len(schematic.check(drawing, sized)) == 1
+
+
+@pytest.fixture
+def written(tmp_path):
+    return schematic.netlist(schematic.SCHEMATIC, tmp_path)
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    (" ng=3 m=1\n", " m=1\n", "XMP1P: ng is None in the netlist, 3 in the design"),
+    ("XMN1P bp ap vss vss sg13_lv_nmos w=3.4u", "XMN1P bp ap vss vss sg13_lv_nmos w=3.405u",
+     "XMN1P: w is 3.405u in the netlist, 3.4u in the design"),
+    ("XCCN an inn cap_cmim", "XCCN an inn cap_cmim_x", "XCCN: model is cap_cmim_x, the design needs cap_cmim"),
+    (".subckt ringamp inp inn outp outn phir vdd vss", ".subckt ringamp inp inn outp outn phir vss vdd",
+     "ports are inp inn outp outn phir vss vdd, the cell needs inp inn outp outn phir vdd vss"),
+])
+def test_netlist_differences_are_reported(sized, written, old, new, problem):
+    written.write_text(written.read_text().replace(old, new, 1))
+    assert schematic.check_netlist(written, sized) == [problem]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (" ng=3 m=1\n", " ng= m=1\n", "cannot read 'ng='"),
+    ("XROSP cpp cnp vss rppd", "RROSP cpp cnp", "cannot read: RROSP"),
+    (".ends", "", "no complete .subckt"),
+])
+def test_a_garbled_netlist_fails(sized, written, old, new, message):
+    written.write_text(written.read_text().replace(old, new, 1))
+    with pytest.raises(schematic.SchematicError, match=re.escape(message)):
+        schematic.check_netlist(written, sized)
+
+
+def test_a_missing_netlist_fails(sized, tmp_path):
+    with pytest.raises(schematic.SchematicError, match="not found"):
+        schematic.check_netlist(tmp_path / "ringamp.spice", sized)
+
+
+def test_values_compare_with_their_unit():
+    assert schematic._same("13.5u", "1.35e-5")
+    assert not schematic._same("13.5u", "13.5")
+    assert not schematic._same("0", "1")
+    assert schematic._same("sg13_lv_pmos", "sg13_lv_pmos")

@@ -16,28 +16,28 @@ vphi2e phi2e 0 pulse(1.2 0 1.2n 0.1n 0.1n 10.1n 20n)
 vphi1 phi1 0 pulse(0 1.2 1.5n 0.1n 0.1n 9.6n 20n)
 
 * INPUT SIDE OF CS
-* The same 0.15 V step every phi1, so each amplify phase moves the outputs from the
-* reset level to vcm +- 0.15 V.
-vinp inp 0 pulse(0.6 0.45 1.5n 0.1n 0.1n 10.3n 20n)
-vinn inn 0 pulse(0.6 0.75 1.5n 0.1n 0.1n 10.3n 20n)
+* The step of the step bench in every phi1, so each amplify phase moves the outputs
+* from the reset level by half the differential step each.
+vinp inp 0 pulse(0.6 @VIN_P@ 1.5n 0.1n 0.1n 10.3n 20n)
+vinn inn 0 pulse(0.6 @VIN_N@ 1.5n 0.1n 0.1n 10.3n 20n)
 
 xdut sump sumn outp outn phir vdd 0 ringamp
 
 * FEEDBACK NETWORK, P HALF
-csp inp sump 4p
-cup sump vcm 4p
-cpp sump 0 0.3p
-cip sump cip 4p
+csp inp sump @CS@
+cup sump vcm @CU@
+cpp sump 0 @CP@
+cip sump cip @CI@
 s2p sump vcm phi2e 0 switch
 s1p cip outp phi1 0 switch
 shp cip vcm phir 0 switch
 clp outp 0 @LOAD@
 
 * FEEDBACK NETWORK, N HALF
-csn inn sumn 4p
-cun sumn vcm 4p
-cpn sumn 0 0.3p
-cin sumn cin 4p
+csn inn sumn @CS@
+cun sumn vcm @CU@
+cpn sumn 0 @CP@
+cin sumn cin @CI@
 s2n sumn vcm phi2e 0 switch
 s1n cin outn phi1 0 switch
 shn cin vcm phir 0 switch

@@ -15,27 +15,29 @@ vphi2e phi2e 0 pwl(0 1.2 1.2n 1.2 1.3n 0)
 vphi1 phi1 0 pwl(0 0 1.5n 0 1.6n 1.2)
 
 * INPUT SIDE OF CS
-* A 0.15 V step on each Cs bottom plate moves each output by 0.15 V through Cs/Ci = 1.
-vinp inp 0 pwl(0 0.6 1.5n 0.6 1.6n 0.45)
-vinn inn 0 pwl(0 0.6 1.5n 0.6 1.6n 0.75)
+* The capacitors and the step on each Cs bottom plate come from STEP_BENCH in
+* dufringsizer/ringamp.py, which also works the expected output step and the
+* feedback factor of the gain estimate from them.
+vinp inp 0 pwl(0 0.6 1.5n 0.6 1.6n @VIN_P@)
+vinn inn 0 pwl(0 0.6 1.5n 0.6 1.6n @VIN_N@)
 
 xdut sump sumn outp outn phir vdd 0 ringamp
 
 * FEEDBACK NETWORK, P HALF
-csp inp sump 4p
-cup sump vcm 4p
-cpp sump 0 0.3p
-cip sump cip 4p
+csp inp sump @CS@
+cup sump vcm @CU@
+cpp sump 0 @CP@
+cip sump cip @CI@
 s2p sump vcm phi2e 0 switch
 s1p cip outp phi1 0 switch
 shp cip vcm phir 0 switch
 clp outp 0 @LOAD@
 
 * FEEDBACK NETWORK, N HALF
-csn inn sumn 4p
-cun sumn vcm 4p
-cpn sumn 0 0.3p
-cin sumn cin 4p
+csn inn sumn @CS@
+cun sumn vcm @CU@
+cpn sumn 0 @CP@
+cin sumn cin @CI@
 s2n sumn vcm phi2e 0 switch
 s1n cin outn phi1 0 switch
 shn cin vcm phir 0 switch
