@@ -9,7 +9,7 @@ CONFIG := signoff/integrator1.toml
 PRIMITIVES := prim_nmos prim_pmos prim_taps prim_rppd prim_cmim
 
 .PHONY: all venv model coefficients model-report model-benchmark schematic netlist layout build signoff \
-        sizing cm-drift budget ktc-check budget-trnoise budget-report test clean
+        sizing sizing-figure cm-drift budget ktc-check budget-trnoise budget-report test clean
 
 all: build signoff
 
@@ -55,6 +55,9 @@ signoff: build
 # DESIGN
 sizing: venv
 	$(PYTHON) -m dufringsizer.ringamp
+
+sizing-figure: venv
+	$(PYTHON) -m dufringsizer.ringamp_figure
 
 cm-drift: netlist
 	rm -rf build/cm_drift && mkdir -p build/cm_drift

@@ -1,0 +1,65 @@
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as pyplot
+
+from dufringsizer import ringamp
+
+OUT = ringamp.ROOT / "doc" / "ringamp_step.png"
+WINDOW_NS = (0.0, 60.0)  # after the phi1 edge
+ERROR_LIMIT_MV = 25.0  # the overshoot peaks run off the top
+SAMPLE_NS = 9.0
+
+
+def steps(build, points=ringamp.POINTS):
+    """Time after the phi1 edge (ns) and the differential error against the last value (mV) of each point."""
+    result = {}
+    for point in points:
+        time_ns, outp, outn = ringamp.read_step(Path(build) / point[0] / "step.txt")
+        differential = outp - outn
+        ringamp.confirm_step(differential[-1])
+        result[point[0]] = (time_ns - ringamp.STEP_START_NS, (differential - differential[-1]) * 1e3)
+    return result
+
+
+def plot(build, out):
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.6))
+    for name, (time_ns, error_mv) in steps(build).items():
+        style = "-" if name.startswith(("tt", "ss")) and "res" not in name else "--"
+        axes.plot(time_ns, error_mv, style, lw=0.9, label=name)
+    axes.axhspan(-ringamp.SETTLE_BAND_MV, ringamp.SETTLE_BAND_MV, color="0.85")
+    axes.axvline(SAMPLE_NS, color="k", lw=0.8)
+    axes.text(SAMPLE_NS, ERROR_LIMIT_MV * 0.9, " 9 ns", fontsize=7)
+    axes.set_xlim(*WINDOW_NS)
+    axes.set_ylim(-ERROR_LIMIT_MV, ERROR_LIMIT_MV)
+    axes.set_xlabel("time after the phi1 edge (ns)")
+    axes.set_ylabel("vd against its value at 200 ns (mV)")
+    axes.legend(fontsize=6, ncol=2, loc="lower right")
+    axes.grid(lw=0.3)
+    figure.tight_layout()
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out, dpi=90)
+    pyplot.close(figure)
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m dufringsizer.ringamp_figure")
+    parser.add_argument("--build", default=str(ringamp.BUILD), help="run folder of a sizing run")
+    parser.add_argument("--out", default=str(OUT))
+    arguments = parser.parse_args(argv)
+    try:
+        print(plot(arguments.build, arguments.out))
+    except ringamp.BenchError as error:
+        print(f"ringamp_figure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
