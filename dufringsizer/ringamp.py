@@ -58,6 +58,7 @@ STEP_START_NS = 1.5
 TAIL_NS = (101.5, 201.5)  # last 100 ns of the step bench
 LIMIT_CYCLE_MV = 1.0  # tail swing that counts as a limit cycle
 LIMIT_CYCLE_LEGS = 3  # moves of that swing; a creep makes one, an overshoot two
+LIMIT_CYCLE_LEGS_FLAT = 5  # the same with the straight-line fit taken out; a lone overshoot makes up to four
 STEP_TOLERANCE = 0.1  # long-phase output within this fraction of the expected step
 LOAD_PF = 1.0  # second integrator's sampling capacitor on each output, until it is sized
 
@@ -121,11 +122,21 @@ def read_step(path):
     return data[:, 0] * 1e9, data[:, 1], data[:, 3]
 
 
+def step_level(time_ns, differential):
+    """Mid-range of the differential output over the last third of the run after the phi1 edge.
+
+    A limit cycle swings about this level, so the step is confirmed on it rather than on the last sample.
+    """
+    start = STEP_START_NS + (time_ns[-1] - STEP_START_NS) * 2 / 3
+    late = differential[time_ns >= start]
+    return float(late.max() + late.min()) / 2
+
+
 def settle_time_ns(path, band_mv=SETTLE_BAND_MV):
     """Time from the phi1 edge at which the differential output enters the band about its last value for good."""
     time_ns, outp, outn = read_step(path)
     differential = outp - outn
-    confirm_step(differential[-1])
+    confirm_step(step_level(time_ns, differential))
     outside = numpy.nonzero(numpy.abs(differential - differential[-1]) * 1e3 > band_mv)[0]
     if not len(outside):
         raise BenchError(f"{path}: the differential output never leaves the band about its last value")
@@ -146,7 +157,11 @@ def legs(values, swing):
 
 
 def tail(path, swing_mv=LIMIT_CYCLE_MV):
-    """Peak-to-peak (mV) and zigzag legs over the tail of each output, their difference and common mode."""
+    """Peak-to-peak (mV) and zigzag legs over the tail of each output, their difference and common mode.
+
+    Legs are also counted with the straight-line fit taken out, so that an oscillation riding on a
+    steady creep still counts. The fit bends a lone overshoot into more moves, hence the higher count.
+    """
     time_ns, outp, outn = read_step(path)
     window = (time_ns >= TAIL_NS[0]) & (time_ns <= TAIL_NS[1])
     if window.sum() < 10 or time_ns[-1] < TAIL_NS[1]:
@@ -155,9 +170,13 @@ def tail(path, swing_mv=LIMIT_CYCLE_MV):
     result = {}
     for name, values in signals.items():
         values = values[window] * 1e3
+        slope, offset = numpy.polyfit(time_ns[window], values, 1)
+        residue = values - (slope * time_ns[window] + offset)
         result[f"tail_{name}_pp_mv"] = float(values.max() - values.min())
         result[f"tail_{name}_legs"] = legs(values, swing_mv)
-    result["limit_cycle"] = any(result[f"tail_{name}_legs"] >= LIMIT_CYCLE_LEGS for name in signals)
+        result[f"tail_{name}_legs_flat"] = legs(residue, swing_mv)
+    result["limit_cycle"] = any(result[f"tail_{name}_legs"] >= LIMIT_CYCLE_LEGS
+                                or result[f"tail_{name}_legs_flat"] >= LIMIT_CYCLE_LEGS_FLAT for name in signals)
     return result
 
 
@@ -205,7 +224,6 @@ def run_point(point, netlist=NETLIST, build=BUILD, load_pf=LOAD_PF):
         result.update(figures)
         result[f"{deck}_seconds"] = round(seconds, 2)
     try:
-        confirm_step(result["vd_end"])
         result["settle_ns"] = settle_time_ns(folder / "step.txt")
         result.update(tail(folder / "step.txt"))
     except BenchError as error:
@@ -317,7 +335,11 @@ def main(argv=None):
         return 1
 
     start = time.monotonic()
-    results = run(points, workers, netlist, build, arguments.load)
+    try:
+        results = run(points, workers, netlist, build, arguments.load)
+    except BenchError as error:
+        print(f"sizing: {error}; no results written", file=sys.stderr)
+        return 1
     build.mkdir(parents=True, exist_ok=True)
     (build / "results.json").write_text(json.dumps(results, indent=1))
     print(table(results))

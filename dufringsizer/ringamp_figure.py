@@ -21,7 +21,7 @@ def steps(build, points=ringamp.POINTS):
     for point in points:
         time_ns, outp, outn = ringamp.read_step(Path(build) / point[0] / "step.txt")
         differential = outp - outn
-        ringamp.confirm_step(differential[-1])
+        ringamp.confirm_step(ringamp.step_level(time_ns, differential))
         result[point[0]] = (time_ns - ringamp.STEP_START_NS, (differential - differential[-1]) * 1e3)
     return result
 

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from dufringsizer import design as design_file
-from dufringsizer.devices import mos_fingers
+from dufringsizer.devices import DeviceError, mos_fingers
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "xschem" / "ringamp.sch"
@@ -273,8 +273,13 @@ def read_netlist(path):
         raise SchematicError(f"netlist {path} not found")
     lines = []
     for line in path.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
+        if line.startswith("+"):
+            # as in ngspice, a continuation belongs to the last line that is not a comment
+            last = next((index for index in range(len(lines) - 1, -1, -1)
+                         if lines[index].strip() and not lines[index].lstrip().startswith("*")), None)
+            if last is None:
+                raise SchematicError(f"{path}: a continuation line with nothing to continue: {line}")
+            lines[last] += " " + line[1:]
         else:
             lines.append(line)
 
@@ -311,7 +316,7 @@ def _same(left, right):
     """Equal parameter values, numbers compared by value with their unit suffix."""
     numbers = []
     for text in (left, right):
-        match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(\w*)", str(text), re.IGNORECASE)
+        match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)", str(text), re.IGNORECASE)
         if not match or match.group(2).lower() not in SUFFIX:
             return left == right
         numbers.append(float(match.group(1)) * SUFFIX[match.group(2).lower()])
@@ -354,18 +359,24 @@ def netlist(schematic_path=SCHEMATIC, out_dir=NETLIST_DIR):
     (Path.home() / ".xschem").mkdir(exist_ok=True)
     schematic_path = Path(schematic_path).resolve()
     target = out_dir / f"{schematic_path.stem}.spice"
-    if target.exists():
-        target.unlink()
+    log = out_dir / f"{schematic_path.stem}.xschem.log"
+    for stale in (target, log):
+        if stale.exists():
+            stale.unlink()
 
     command = [
-        "xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
+        "xschem", "-n", "-s", "-q", "-x", "-l", str(log), "--rcfile", str(rcfile),
         "--tcl", "set undo_type memory; set top_is_subckt 1",
         "-o", str(out_dir), "-N", target.name, str(schematic_path),
     ]
     environment = dict(os.environ, PDK="ihp-sg13g2")
     run = subprocess.run(command, cwd=schematic_path.parent, env=environment, capture_output=True, text=True)
     if run.returncode != 0 or not target.exists():
-        raise SchematicError(f"xschem exited with {run.returncode} on {schematic_path}: {run.stderr.strip()}")
+        # xschem -q prints nothing, so the netlister's complaints come from its log
+        complaints = [line for line in (log.read_text().splitlines() if log.exists() else [])
+                      if line.startswith(("Error", "Warning"))]
+        raise SchematicError(f"xschem exited with {run.returncode} on {schematic_path}: "
+                             + ("; ".join(complaints[:10]) or run.stderr.strip() or "no message"))
     text = target.read_text()
     if f".subckt {schematic_path.stem} " not in text:
         raise SchematicError(f"{target} has no .subckt {schematic_path.stem}")
@@ -391,15 +402,15 @@ def main(argv=None):
     parser.add_argument("--netlist", action="store_true", help="also netlist to build/netlist")
     arguments = parser.parse_args(argv)
 
-    design = design_file.load(arguments.design)
-    if not arguments.check:
-        update(arguments.schematic, design)
     try:
+        design = design_file.load(arguments.design)
+        if not arguments.check:
+            update(arguments.schematic, design)
         if arguments.netlist:
             print(checked_netlist(design, arguments.schematic))
             return 0
         problems = check(arguments.schematic, design)
-    except SchematicError as error:
+    except (SchematicError, design_file.DesignError, DeviceError) as error:
         print(error, file=sys.stderr)
         return 1
     for line in problems:

@@ -190,21 +190,26 @@ def _devices(cell):
 def _ring_problems(cell):
     """Rings of no kind and devices outside a ring of their kind, one sentence each; empty when all is right."""
     rings = _rings(cell)
+    wells = list(region(cell, "NWell").each())
     problems = [f"the ring at {_where(band)} is neither ntap nor ptap" for band, _, kind in rings if kind is None]
     for name, needed, polygon in _devices(cell):
         if needed is None:
             problems.append(f"the gate at {_where(polygon)} is neither pMOS nor nMOS")
             continue
         shape = db.Region(polygon)
-        holding = [(opening, kind) for _, opening, kind in rings if (shape - opening).is_empty()]
+        holding = [(band, opening, kind) for band, opening, kind in rings if (shape - opening).is_empty()]
         if not holding:
             problems.append(f"the {name} at {_where(polygon)} sits in no ring")
             continue
 
         # The innermost ring counts: it ties the device, whatever rings lie around it.
-        kind = min(holding, key=lambda ring: ring[0].area())[1]
+        band, _, kind = min(holding, key=lambda ring: ring[1].area())
         if kind != needed:
             problems.append(f"the {name} at {_where(polygon)} sits in a ring of kind {kind or 'none'}, not {needed}")
+        elif kind == "ntap":
+            well = next(db.Region(well) for well in wells if (shape - db.Region(well)).is_empty())
+            if (db.Region(band) & well).is_empty():
+                problems.append(f"the {name} at {_where(polygon)} sits in a well that its ring does not tap")
     return problems
 
 
@@ -273,16 +278,38 @@ def test_a_removed_ring_is_caught(owner, device, names):
 @pytest.mark.parametrize("kind, inner, outer", [("pmos", "ptap", "ntap"), ("nmos", "ntap", "ptap")])
 def test_the_innermost_ring_sets_the_kind(kind, inner, outer):
     layout = new_layout()
-    cell = layout.create_cell("nested")
-    box = mos(cell, kind, 12.0, 0.5).bbox
-    guard_ring(cell, outer, (box.left - 2.0, box.bottom - 2.0, box.right + 2.0, box.top + 2.0), well="ring")
+
+    def ringed(name, well):
+        cell = layout.create_cell(name)
+        box = mos(cell, kind, 12.0, 0.5).bbox
+        guard_ring(cell, outer, (box.left - 2.0, box.bottom - 2.0, box.right + 2.0, box.top + 2.0), well=well)
+        return cell, box
+
+    cell, _ = ringed("single", "solid")
     assert _ring_problems(cell) == []
 
+    # rings with wells over their bands only, so that the inner ring is not drawn inside the outer's well
+    cell, box = ringed("nested", "ring")
     guard_ring(cell, inner, (box.left - 0.5, box.bottom - 0.5, box.right + 0.5, box.top + 0.5), well="ring")
     problems = _ring_problems(cell)
     assert len(problems) == mos_fingers(12.0, 0.5)[0]
     assert all(re.fullmatch(rf"the {kind[0]}MOS gate at .* sits in a ring of kind {inner}, not {outer}", problem)
                for problem in problems)
+
+
+def test_a_pmos_in_a_well_apart_from_its_ring_is_caught():
+    # the ring draws NWell over its band only, so the device's own well floats inside it
+    layout = new_layout()
+    cell = layout.create_cell("floating_well")
+    box = mos(cell, "pmos", 12.0, 0.5).bbox
+    guard_ring(cell, "ntap", (box.left - 2.0, box.bottom - 2.0, box.right + 2.0, box.top + 2.0), well="ring")
+    problems = _ring_problems(cell)
+    assert len(problems) == mos_fingers(12.0, 0.5)[0]
+    assert all(re.fullmatch(r"the pMOS gate at .* sits in a well that its ring does not tap", problem)
+               for problem in problems)
+
+    guard_ring(cell, "ntap", (box.left - 2.0, box.bottom - 2.0, box.right + 2.0, box.top + 2.0))
+    assert _ring_problems(cell) == []
 
 
 def test_an_nmos_in_an_nwell_is_a_gate_of_no_kind():

@@ -210,11 +210,61 @@ def test_oscillation_on_a_creep_is_a_limit_cycle(tmp_path):
     assert figures["limit_cycle"]
 
 
+def test_oscillation_on_a_steep_creep_is_a_limit_cycle(tmp_path):
+    # 1.5 mV at a 20 ns period on 0.1 mV/ns makes a single move before the fit is taken out
+    figures = ringamp.tail(tail_waveform(tmp_path, lambda time_ns: 0.1 * (time_ns - 150.0) + sine(1.5, 20.0)(time_ns)))
+    assert figures["limit_cycle"]
+
+
+def test_one_overshoot_in_the_tail_is_not_a_limit_cycle(tmp_path):
+    def bump(time_ns):
+        inside = (time_ns > 101.5) & (time_ns < 151.5)
+        return 3.0 * numpy.sin(numpy.pi * (time_ns - 101.5) / 50.0) * inside
+    figures = ringamp.tail(tail_waveform(tmp_path, bump))
+    assert figures["tail_vd_legs"] == 2
+    assert 2 < figures["tail_vd_legs_flat"] < ringamp.LIMIT_CYCLE_LEGS_FLAT
+    assert not figures["limit_cycle"]
+
+
+@pytest.mark.parametrize("start_ns, end_ns, cycling", [(0.0, 95.0, False), (185.0, 202.0, True)])
+def test_only_the_last_hundred_nanoseconds_count(tmp_path, start_ns, end_ns, cycling):
+    burst = lambda time_ns: sine(2.0, 3.0)(time_ns) * ((time_ns >= start_ns) & (time_ns <= end_ns))
+    assert ringamp.tail(tail_waveform(tmp_path, burst))["limit_cycle"] is cycling
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_legs_in_both_senses(sign):
     assert ringamp.legs(sign * numpy.array([0.0, 1.0, 0.0, 1.0]), 1.0) == 3
     assert ringamp.legs(sign * numpy.array([0.0, 1.0, 0.1, 1.0]), 1.0) == 1
     assert ringamp.legs(sign * numpy.array([0.0, 0.5, 1.0, 0.0]), 1.0) == 2
+    assert ringamp.legs(sign * numpy.array([5.0, 0.0, 1.2, 1.0]), 1.0) == 2
+
+
+def test_a_large_limit_cycle_is_a_row_whatever_its_phase_at_the_end(tmp_path, monkeypatch):
+    # 65 mV about 0.298 V, ending in a trough 0.033 V below the step, more than 10% off
+    def cycling(time_ns):
+        swing = 0.0327 * numpy.sin(2 * numpy.pi * (time_ns - 202.0) / 7.0 - numpy.pi / 2)
+        difference = numpy.where(time_ns < ringamp.STEP_START_NS, 0.0, 0.298 + swing)
+        return 0.6 + difference / 2, 0.6 - difference / 2
+    time_ns = numpy.linspace(0, 202, 2021)
+    outp, outn = cycling(time_ns)
+    late = (outp - outn)[(time_ns >= 101.5) & (time_ns <= 201.5)]
+    figures = {"vd_end": 0.2653, "tail_pp_mv": 1e3 * (late.max() - late.min())}
+    monkeypatch.setattr(ringamp.subprocess, "run", fake_ngspice(cycling, figures))
+    netlist = tmp_path / "ringamp.spice"
+    netlist.write_text("")
+    result = ringamp.run_point(ringamp.POINTS[1], netlist, tmp_path)
+    assert result["limit_cycle"]
+    assert "limit cycle" in ringamp.table([dict(row(True, 0.2653), **result)])
+
+
+def test_a_refused_point_ends_the_run_with_a_message(monkeypatch, capsys):
+    def refuse(*arguments):
+        raise ringamp.BenchError("tt_27 step: long-phase output 0 V is not the 0.3 V step")
+    monkeypatch.setattr(ringamp, "run", refuse)
+    monkeypatch.setattr(ringamp.schematic, "checked_netlist", lambda design: Path("ringamp.spice"))
+    assert ringamp.main(["--points", "tt_27"]) == 1
+    assert "no results written" in capsys.readouterr().err
 
 
 def test_tail_refuses_a_short_or_garbled_waveform(tmp_path):

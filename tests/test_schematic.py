@@ -215,3 +215,64 @@ def test_values_compare_with_their_unit():
     assert not schematic._same("13.5u", "13.5")
     assert not schematic._same("0", "1")
     assert schematic._same("sg13_lv_pmos", "sg13_lv_pmos")
+
+
+def test_a_changed_chain_label_is_reported(sized, drawing):
+    edited(drawing, "lab=outp,rsp[18:0]}", "lab=outn,rsp[18:0]}")
+    assert schematic.check(drawing, sized) == ["l_rsp_p: net is outn,rsp[18:0], the chain needs outp,rsp[18:0]"]
+
+
+def test_an_ideal_element_is_an_extra_instance(sized, drawing):
+    resistor = "C {res.sym} 3000 3000 0 0 {name=R9 value=1k footprint=1206 device=resistor m=1}\n"
+    drawing.write_text(drawing.read_text() + resistor)
+    assert schematic.check(drawing, sized) == ["R9: an instance that the design does not hold"]
+
+
+def test_an_unconnected_device_fails_the_netlister_with_its_reason(sized, drawing):
+    line = next(line for line in drawing.read_text().splitlines() if "name=MN2P " in line)
+    drawing.write_text(drawing.read_text() + line.replace("name=MN2P ", "name=MN9P ").replace(" 360 80 ", " 3000 3000 ")
+                       + "\n")
+    with pytest.raises(schematic.SchematicError, match="xschem exited with 10 .*undriven node"):
+        schematic.netlist(drawing, drawing.parent)
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("XMP3P outp cpp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1",
+     "XMP3P outp cpp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 mult=2",
+     "XMP3P: mult is 2 in the netlist, None in the design"),
+    ("XMP3P outp cpp vdd vdd", "XMP3P vdd cpp outp vdd",
+     "XMP3P: connects vdd cpp outp vdd, the design needs outp cpp vdd vdd"),
+    ("XCCP ap inp cap_cmim", "XCCP inp ap cap_cmim", "XCCP: connects inp ap, the design needs ap inp"),
+    ("XMP3P outp cpp vdd vdd sg13_lv_pmos w=1.5u", "XMP3P outp cpp vdd vdd sg13_lv_pmos w=1.501u",
+     "XMP3P: w is 1.501u in the netlist, 1.5u in the design"),
+    ("XMP3P outp cpp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1",
+     "XMP3P outp cpp vdd vdd sg13_lv_pmos l=0.13u ng=1 m=1\n* a comment between\n+ w=3u",
+     "XMP3P: w is 3u in the netlist, 1.5u in the design"),
+])
+def test_netlist_terminals_and_parameters_are_compared_exactly(sized, written, old, new, problem):
+    text = written.read_text()
+    assert old in text
+    written.write_text(text.replace(old, new, 1))
+    assert schematic.check_netlist(written, sized) == [problem]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".ends", ".ends\nXMN9P cnp bp vss vss sg13_lv_nmos w=1.2u l=0.35u ng=1 m=1", "cannot read: XMN9P"),
+    ("** sch_path", "+ w=1u\n** sch_path", "a continuation line with nothing to continue"),
+])
+def test_lines_outside_the_cell_fail(sized, written, old, new, message):
+    written.write_text(written.read_text().replace(old, new, 1))
+    with pytest.raises(schematic.SchematicError, match=message):
+        schematic.check_netlist(written, sized)
+
+
+@pytest.mark.parametrize("left, right", [("1.2.3u", "1u"), (".", "1"), ("1p", "1e-12")])
+def test_unreadable_values_compare_as_text(left, right):
+    assert not schematic._same(left, right)
+
+
+def test_an_off_grid_design_is_refused_without_a_traceback(tmp_path, drawing, capsys):
+    design_path = tmp_path / "integrator1.toml"
+    design_path.write_text(schematic.DESIGN.read_text().replace("mp3 = { w = 1.5,", "mp3 = { w = 1.503,"))
+    assert schematic.main(["--check", "--design", str(design_path), "--schematic", str(drawing)]) == 1
+    assert "w per finger 1.503 um is off the 5 nm grid" in capsys.readouterr().err

@@ -55,19 +55,19 @@ The 10 and 40 segment rows are the r_s.segments variants below, the 20 segment r
 The decks are in benches/sizing/ and run with the kit's corner libraries (cornerMOSlv, cornerRES, cornerCAP) on the netlist that xschem writes from xschem/ringamp.sch. Each run has its own folder under build/sizing/, one thread and the kit's .spiceinit.
 
 - ringamp_reset.sp holds both summing nodes at 0.6 V with phir high, so each core sits in unity feedback through its reset switch. It reports the stage currents, the stage 3 gate voltages against the model thresholds, the stage 3 rest output resistance and the supply current.
-- ringamp_step.sp starts from that reset state. The reset switch opens at 1.0 ns, the summing nodes are released at 1.2 ns and Φ1 starts at 1.5 ns. Each half has ideal capacitors: Cs = 4 pF from a source that steps by 0.15 V, Ci = 4 pF, 31 Cu = 4 pF to vcm, 0.3 pF of parasitic at the summing node and 1 pF of load at the output. The differential output steps by 0.3 V. The error is taken 9 ns after the Φ1 edge against the value 200 ns after it. The settling time is the time after the Φ1 edge from which the differential output stays within 1 mV of that value.
+- ringamp_step.sp starts from that reset state. The reset switch opens at 1.0 ns, the summing nodes are released at 1.2 ns and Φ1 starts at 1.5 ns. Each half has ideal capacitors: Cs = 4 pF from a source that steps by 0.15 V, Ci = 4 pF, 31 Cu = 4 pF to vcm, 0.3 pF of parasitic at the summing node and 1 pF of load at the output. The differential output steps by 0.3 V. The error is taken 9 ns after the Φ1 edge against the value 200 ns after it. The settling time is the time after the Φ1 edge from which the differential output stays within 1 mV of the last sample of the run, 200.5 ns after the edge.
 - ringamp_cycle.sp runs three reset and amplify cycles at 50 MS/s with the same step in every Φ1, and averages the supply current over the third cycle.
 
 The capacitors and the input step of the step and cycle decks are written into them by `dufringsizer.ringamp` from one table (`STEP_BENCH`), which also gives the 0.3 V step and the feedback factor of 4 / 12.3 that the gain estimate uses. The gain estimate is the open-loop gain that the long-phase output implies at that feedback factor (0.2981 V leaves 1.9 mV, so A = 0.2981 / (0.0019 × 0.3252) = 482, or 53.7 dB). It is not the loop-probe figure of the specification, which needs its own bench.
 
-A run is refused, rather than tabulated, in these cases:
+A point is refused, rather than tabulated, in the cases below, and a refused point stops the run with its reason and writes no results:
 
-- the long-phase differential output is not within 10% of the 0.3 V step, so a dead or stuck amplifier cannot read 0 ns and 0 mV;
+- the differential output over the last third of the run (the middle of its range, about which a limit cycle swings) is not within 10% of the 0.3 V step, so a dead or stuck amplifier cannot read 0 ns and 0 mV;
 - ngspice prints a figure that is not a finite number, or a figure is missing;
 - the peak-to-peak of the differential tail in the waveform file disagrees with the deck's own measurement;
 - the schematic disagrees with the design file (see below).
 
-A limit cycle is read over the last 100 ns on the differential output, the common mode and each output. The waveform is cut into monotonic moves of at least 1 mV, and three or more moves mark a limit cycle. A creep towards the final value makes one move and a single overshoot two, so neither counts. The differential peak-to-peak alone cannot see a common-mode oscillation, and it would call the end of a slow creep an oscillation (one probe at ff, res wcs, 125 C read 1.26 mV of creep in the tail).
+A limit cycle is read over the last 100 ns on the differential output, the common mode and each output. The waveform is cut into monotonic moves of at least 1 mV, and three or more moves mark a limit cycle. A creep towards the final value makes one move and a single overshoot two, so neither counts. The moves are counted again with the straight-line fit of the tail taken out, so that an oscillation riding on a steady creep is seen, and there five or more mark a limit cycle, because the fit bends a lone overshoot into as many as four. An oscillation slower than the 100 ns window (a period above about 70 ns) is not told from a creep, and a tail that wanders by several millivolts without oscillating is not marked; both show in the settling time instead. The differential peak-to-peak alone cannot see a common-mode oscillation, and it would call the end of a slow creep an oscillation (one probe at ff, res wcs, 125 C read 1.26 mV of creep in the tail).
 
 Before any run the schematic is checked against the design file twice. Every attribute of every device instance must equal the one the design implies (the rppd bend count b among them, which the kit's LVS setup drops), and no instance may be extra or missing. After xschem has written the netlist, every instance line is compared with the netlist that the design implies, nets, model and every parameter.
 
