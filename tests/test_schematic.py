@@ -168,12 +168,14 @@ def test_a_twice_named_instance_fails(sized, drawing):
         schematic.check(drawing, sized)
 
 
-@pytest.mark.parametrize("old, new", [("name=MP3P l=0.13u", "name=MP3P l=0.13u mult=2"),
-                                      (" spiceprefix=X}", "}")])
-def test_an_extra_or_missing_attribute_is_reported(sized, drawing, old, new):
+@pytest.mark.parametrize("old, new, problem", [
+    ("name=MP3P l=0.13u", "name=MP3P l=0.13u mult=2", "MP3P: mult is 2 in the schematic, None in the design"),
+    (" spiceprefix=X}", "}", "CCP: spiceprefix is None in the schematic, X in the design"),
+])
+def test_an_extra_or_missing_attribute_is_reported(sized, drawing, old, new, problem):
     text = drawing.read_text()
     drawing.write_text(text.replace(old, new, 1))
-    assert len(schematic.check(drawing, sized)) == 1
+    assert schematic.check(drawing, sized) == [problem]
 
 
 @pytest.fixture
