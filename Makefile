@@ -59,12 +59,8 @@ sizing: venv
 sizing-figure: venv
 	$(PYTHON) -m dufringsizer.ringamp_figure
 
-cm-drift: netlist
-	rm -rf build/cm_drift && mkdir -p build/cm_drift
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/netlist/ringamp.spice benches/sizing/ringamp_cm_drift.sp build/cm_drift/
-	cd build/cm_drift && ngspice -b ringamp_cm_drift.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
-	test "$$(grep -c '^error_40_mv' build/cm_drift/run.log)" -eq 3
-	grep -E "^(qinj|drift|error|residue|core)" build/cm_drift/run.log
+cm-drift: venv
+	$(PYTHON) -m dufringsizer.ringamp --cm-drift
 
 # NOISE BUDGET
 budget: netlist

@@ -123,9 +123,9 @@ def budget(arguments):
     seconds = max(max(row.values()) for row in chosen.seconds_per_deck.values())
     print(f"\nslowest deck {seconds:.2f} s; {len(rounds)} rounds of {len(chosen.lines)} points")
     report.record(chosen, benches.BUILD / "budget.json")
-    includes = benches.BUILD / "trnoise"
-    trnoise.write_includes(chosen.capacitors, chosen.measured, loop.osr, includes)
-    print(f"trnoise sources of each point written to {includes}")
+    trnoise.write_includes(chosen.capacitors, chosen.measured, loop.osr, benches.BUILD)
+    print(f"sources of each point written to {benches.BUILD / 'trnoise'} and their trrandom twins to "
+          f"{benches.BUILD / 'trrandom'}")
     meets_target = chosen.worst_uvrms <= sizing.SIZING_TARGET_UVRMS
     today = datetime.date.today().isoformat()
     why = (f"Sized to {sizing.SIZING_TARGET_UVRMS:g} uVrms at the worst point on the static .noise lines: "

@@ -1,11 +1,7 @@
 import argparse
-import concurrent.futures
 import json
 import math
-import os
-import re
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -13,15 +9,14 @@ from pathlib import Path
 import numpy
 
 from dufringsizer import design as design_file
-from dufringsizer import schematic
+from dufringsizer import runner, schematic
 from dufringsizer.devices import DeviceError
+from dufringsizer.runner import BenchError, Refused
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "sizing"
 BUILD = ROOT / "build" / "sizing"
 NETLIST = ROOT / "build" / "netlist" / "ringamp.spice"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-SPICEINIT = MODELS / ".spiceinit"
 LIBRARIES = {"mos": "cornerMOSlv.lib", "res": "cornerRES.lib", "cap": "cornerCAP.lib"}
 
 # SIZING POINTS
@@ -40,22 +35,25 @@ POINTS = [
     ("ff_reswcs_125", "mos_ff", "res_wcs", "cap_bcs", 125),
 ]
 
+# name, template, figures, recorded seconds on one thread
 DECKS = {
-    "reset": ("ringamp_reset.sp", ["supply_ua", "i1_p_ua", "i2_p_ua", "i3n_p_ua", "i3p_p_ua",
-                                   "vgs_mn3_p", "vsg_mp3_p", "vth_mn3_p", "vth_mp3_p", "ro3_p_kohm",
-                                   "i1_n_ua", "i2_n_ua", "vgs_mn3_n", "vsg_mp3_n", "out_p", "out_n"]),
-    "step": ("ringamp_step.sp", ["vd_9ns", "vd_end", "error_mv", "overshoot_mv", "tail_pp_mv",
-                                 "amplify_rest_ua"]),
-    "cycle": ("ringamp_cycle.sp", ["cycle_supply_ua", "peak_supply_ua"]),
+    "reset": runner.Deck(BENCHES / "ringamp_reset.sp", (
+        "supply_ua", "i1_p_ua", "i2_p_ua", "i3n_p_ua", "i3p_p_ua", "vgs_mn3_p", "vsg_mp3_p", "vth_mn3_p",
+        "vth_mp3_p", "ro3_p_kohm", "i1_n_ua", "i2_n_ua", "vgs_mn3_n", "vsg_mp3_n", "out_p", "out_n"), 0.5),
+    "step": runner.Deck(BENCHES / "ringamp_step.sp", (
+        "vd_9ns", "vd_end", "error_mv", "overshoot_mv", "tail_pp_mv", "amplify_rest_ua"), 19.0),
+    "cycle": runner.Deck(BENCHES / "ringamp_cycle.sp", ("cycle_supply_ua", "peak_supply_ua"), 8.0),
 }
-
-FAILURES = ("singular matrix", "timestep too small", "gmin stepping failed", "error:", "no such vector")
-FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)")
+CM_DRIFT = runner.Deck(BENCHES / "ringamp_cm_drift.sp", (
+    "drift_10_mv", "drift_40_mv", "error_40_mv", "residue_40_mv", "core_error_40_mv"), 130.0)
+CM_DRIFT_CHARGES_FC = (0.0, 4.0, 40.0)
 
 MAX_WORKERS = 3
 SETTLE_BAND_MV = 1.0
-STEP_START_NS = 1.5
-TAIL_NS = (101.5, 201.5)  # last 100 ns of the step bench
+ERROR_AFTER_NS = 9.0  # the settling row's time after the phi1 edge
+END_AFTER_NS = 200.0  # long-phase reference of the step bench, after the phi1 edge
+TAIL_AFTER_NS = (100.0, 200.0)  # last 100 ns of the step bench, after the phi1 edge
+CYCLE_WINDOW_NS = (41.0, 61.0)  # third period of the cycle bench
 LIMIT_CYCLE_MV = 1.0  # tail swing that counts as a limit cycle
 LIMIT_CYCLE_LEGS = 3  # moves of that swing; a creep makes one, an overshoot two
 LIMIT_CYCLE_LEGS_FLAT = 5  # the same with the straight-line fit taken out; a lone overshoot makes up to four
@@ -71,33 +69,6 @@ STEP_V = 2 * STEP_BENCH["input_step"] * STEP_BENCH["cs"] / STEP_BENCH["ci"]  # d
 FEEDBACK = STEP_BENCH["ci"] / sum(STEP_BENCH[name] for name in ("cs", "cu", "cp", "ci"))
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def parse_figures(text, names):
-    """Figures printed as 'name = value'; every name asked for must be there and finite."""
-    for line in text.splitlines():
-        if any(marker in line.lower() for marker in FAILURES):
-            raise BenchError(f"ngspice reported: {line.strip()}")
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise BenchError(f"unreadable figure in line: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"figure {match.group(1)} is not a number: {line.strip()}")
-        figures[match.group(1)] = value
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise BenchError(f"figures missing from the log: {', '.join(missing)}")
-    return figures
-
-
 def confirm_step(final_v, expected_v=STEP_V, tolerance=STEP_TOLERANCE):
     """Refuse a long-phase differential output that is not the step the bench applies."""
     if not math.isfinite(final_v) or abs(final_v - expected_v) > tolerance * expected_v:
@@ -106,41 +77,98 @@ def confirm_step(final_v, expected_v=STEP_V, tolerance=STEP_TOLERANCE):
     return final_v
 
 
+STEP_VECTORS = ("outp", "outn", "sump", "sumn", "supply", "phi1")  # wrdata of the step deck, in order
+CYCLE_VECTORS = ("supply", "phi1")
+
+
+def read_waveform(path, names):
+    """Time (ns) and the named vectors of a bench's wrdata file."""
+    time_s, vectors = runner.read_columns(path, len(names))
+    return time_s * 1e9, dict(zip(names, vectors))
+
+
 def read_step(path):
     """Time (ns) and the two outputs (V) of the step bench's waveform file."""
-    path = Path(path)
-    if not path.exists() or not path.read_text().strip():
-        raise BenchError(f"{path} holds no waveform")
-    try:
-        data = numpy.loadtxt(path)
-    except ValueError as error:
-        raise BenchError(f"{path} is not a waveform: {error}") from None
-    if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] < 4:
-        raise BenchError(f"{path} holds no waveform")
-    if not numpy.isfinite(data).all():
-        raise BenchError(f"{path} holds values that are not numbers")
-    return data[:, 0] * 1e9, data[:, 1], data[:, 3]
+    time_ns, vectors = read_waveform(path, STEP_VECTORS)
+    return time_ns, vectors["outp"], vectors["outn"]
 
 
-def step_level(time_ns, differential):
+def crossing(time_ns, values, level, index):
+    """Time at which values cross level between samples index - 1 and index, by linear interpolation."""
+    t0, t1, v0, v1 = time_ns[index - 1], time_ns[index], values[index - 1], values[index]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def rising_edges(time_ns, clock, high=1.2):
+    """Times (ns) at which a clock starts to rise, from its 10% and 90% crossings of a linear ramp."""
+    edges = []
+    for low_fraction in numpy.nonzero((clock[1:] >= 0.1 * high) & (clock[:-1] < 0.1 * high))[0] + 1:
+        later = numpy.nonzero(clock[low_fraction:] >= 0.9 * high)[0]
+        if not len(later):
+            break
+        high_index = low_fraction + later[0]
+        t10 = crossing(time_ns, clock, 0.1 * high, low_fraction)
+        t90 = crossing(time_ns, clock, 0.9 * high, high_index)
+        edges.append(t10 - (t90 - t10) / 8)
+    if not edges:
+        raise BenchError("the clock never rises in the waveform")
+    return edges
+
+
+def step_figures(path):
+    """Second reading of the step deck's figures from its waveform, timed from the phi1 edge found in it."""
+    time_ns, vectors = read_waveform(path, STEP_VECTORS)
+    edge = rising_edges(time_ns, vectors["phi1"])[0]
+    if time_ns[-1] < edge + END_AFTER_NS:
+        raise BenchError(f"{path} ends before {END_AFTER_NS:g} ns after the phi1 edge")
+    differential = vectors["outp"] - vectors["outn"]
+    at_error, at_end = edge + ERROR_AFTER_NS, edge + END_AFTER_NS
+    return {"edge_ns": edge,
+            "error_mv": 1e3 * float(numpy.interp(at_error, time_ns, differential)
+                                    - numpy.interp(at_end, time_ns, differential)),
+            "vd_end": float(numpy.interp(at_end, time_ns, differential)),
+            "amplify_rest_ua": -1e6 * float(numpy.interp(at_end, time_ns, vectors["supply"]))}
+
+
+def cycle_figures(path, window_ns=None):
+    """Average and peak supply current (uA) over the window, which must span whole periods of phi1."""
+    window_ns = window_ns or CYCLE_WINDOW_NS
+    time_ns, vectors = read_waveform(path, CYCLE_VECTORS)
+    edges = rising_edges(time_ns, vectors["phi1"])
+    if len(edges) < 2:
+        raise BenchError(f"{path} holds fewer than two phi1 edges, so the period is not known")
+    period = edges[-1] - edges[-2]
+    start, stop = window_ns
+    periods = (stop - start) / period
+    if stop > time_ns[-1] or start < time_ns[0] or periods < 0.999 or abs(periods - round(periods)) > 0.001:
+        raise BenchError(f"the window {start:g} to {stop:g} ns is not whole periods of {period:g} ns within {path}")
+    inside = (time_ns > start) & (time_ns < stop)
+    grid = numpy.concatenate(([start], time_ns[inside], [stop]))
+    supply = numpy.interp(grid, time_ns, vectors["supply"])
+    average = float(numpy.sum(0.5 * (supply[1:] + supply[:-1]) * numpy.diff(grid)) / (stop - start))
+    return {"cycle_supply_ua": -1e6 * average, "peak_supply_ua": -1e6 * float(supply.min())}
+
+
+def step_level(time_ns, differential, edge_ns):
     """Mid-range of the differential output over the last third of the run after the phi1 edge.
 
     A limit cycle swings about this level, so the step is confirmed on it rather than on the last sample.
     """
-    start = STEP_START_NS + (time_ns[-1] - STEP_START_NS) * 2 / 3
+    start = edge_ns + (time_ns[-1] - edge_ns) * 2 / 3
     late = differential[time_ns >= start]
     return float(late.max() + late.min()) / 2
 
 
 def settle_time_ns(path, band_mv=SETTLE_BAND_MV):
     """Time from the phi1 edge at which the differential output enters the band about its last value for good."""
-    time_ns, outp, outn = read_step(path)
-    differential = outp - outn
-    confirm_step(step_level(time_ns, differential))
+    time_ns, vectors = read_waveform(path, STEP_VECTORS)
+    edge = rising_edges(time_ns, vectors["phi1"])[0]
+    differential = vectors["outp"] - vectors["outn"]
+    confirm_step(step_level(time_ns, differential, edge))
     outside = numpy.nonzero(numpy.abs(differential - differential[-1]) * 1e3 > band_mv)[0]
     if not len(outside):
         raise BenchError(f"{path}: the differential output never leaves the band about its last value")
-    return float(time_ns[outside[-1] + 1] - STEP_START_NS)
+    return float(time_ns[outside[-1] + 1] - edge)
 
 
 def legs(values, swing):
@@ -162,10 +190,13 @@ def tail(path, swing_mv=LIMIT_CYCLE_MV):
     Legs are also counted with the straight-line fit taken out, so that an oscillation riding on a
     steady creep still counts. The fit bends a lone overshoot into more moves, hence the higher count.
     """
-    time_ns, outp, outn = read_step(path)
-    window = (time_ns >= TAIL_NS[0]) & (time_ns <= TAIL_NS[1])
-    if window.sum() < 10 or time_ns[-1] < TAIL_NS[1]:
-        raise BenchError(f"{path} does not reach the end of the tail at {TAIL_NS[1]} ns")
+    time_ns, vectors = read_waveform(path, STEP_VECTORS)
+    outp, outn = vectors["outp"], vectors["outn"]
+    edge = rising_edges(time_ns, vectors["phi1"])[0]
+    start, stop = edge + TAIL_AFTER_NS[0], edge + TAIL_AFTER_NS[1]
+    window = (time_ns >= start) & (time_ns <= stop)
+    if window.sum() < 10 or time_ns[-1] < stop:
+        raise BenchError(f"{path} does not reach the end of the tail at {stop:g} ns")
     signals = {"vd": outp - outn, "vc": (outp + outn) / 2, "outp": outp, "outn": outn}
     result = {}
     for name, values in signals.items():
@@ -180,63 +211,69 @@ def tail(path, swing_mv=LIMIT_CYCLE_MV):
     return result
 
 
-def write_deck(template, point, folder, load_pf=LOAD_PF):
+def values(point, load_pf=LOAD_PF):
+    """Placeholders of the sizing decks at one point."""
     name, mos, res, cap, temp = point
-    text = (BENCHES / template).read_text()
     bench = STEP_BENCH
-    tokens = [("@MOS@", mos), ("@RES@", res), ("@CAP@", cap), ("@TEMP@", str(temp)),
-              ("@LOAD@", f"{load_pf:g}p"), ("@NETLIST@", "ringamp.spice"),
-              ("@CS@", f"{bench['cs']:g}p"), ("@CU@", f"{bench['cu']:g}p"), ("@CP@", f"{bench['cp']:g}p"),
-              ("@CI@", f"{bench['ci']:g}p"), ("@VIN_P@", f"{VCM_V - bench['input_step']:g}"),
-              ("@VIN_N@", f"{VCM_V + bench['input_step']:g}")]
-    for token, value in tokens:
-        text = text.replace(token, value)
-    if "@" in re.sub(r"@n\.\S+", "", text):
-        raise BenchError(f"{template} still holds a placeholder")
-    (folder / template).write_text(text)
+    return {"@MOS@": mos, "@RES@": res, "@CAP@": cap, "@TEMP@": str(temp), "@LOAD@": f"{load_pf:g}p",
+            "@NETLIST@": "ringamp.spice", "@CS@": f"{bench['cs']:g}p", "@CU@": f"{bench['cu']:g}p",
+            "@CP@": f"{bench['cp']:g}p", "@CI@": f"{bench['ci']:g}p",
+            "@VIN_P@": f"{VCM_V - bench['input_step']:g}", "@VIN_N@": f"{VCM_V + bench['input_step']:g}"}
+
+
+def write_deck(deck, point, folder, load_pf=LOAD_PF):
+    return runner.write(deck.template, values(point, load_pf), folder)
 
 
 def run_point(point, netlist=NETLIST, build=BUILD, load_pf=LOAD_PF):
-    folder = Path(build) / point[0]
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    folder = runner.fresh_folder(Path(build) / point[0])
     shutil.copy(netlist, folder / "ringamp.spice")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-
     result = {"point": point[0], "mos": point[1], "res": point[2], "cap": point[3], "temp": point[4],
               "load_pf": load_pf}
-    for deck, (template, names) in DECKS.items():
-        write_deck(template, point, folder, load_pf)
-        start = time.monotonic()
-        run = subprocess.run(["ngspice", "-b", template], cwd=folder, env=environment,
-                             capture_output=True, text=True)
-        seconds = time.monotonic() - start
-        log = run.stdout + run.stderr
-        (folder / f"{deck}.log").write_text(log)
-        if run.returncode != 0:
-            raise BenchError(f"{point[0]} {deck}: ngspice exited with {run.returncode}")
-        try:
-            figures = parse_figures(log, names)
-        except BenchError as error:
-            raise BenchError(f"{point[0]} {deck}: {error}") from None
+    for name, deck in DECKS.items():
+        figures, seconds = runner.run_deck(deck, values(point, load_pf), folder)
         result.update(figures)
-        result[f"{deck}_seconds"] = round(seconds, 2)
+        result[f"{name}_seconds"] = round(seconds, 2)
+
+    # second reading of the deck's figures from its own waveforms
     try:
         result["settle_ns"] = settle_time_ns(folder / "step.txt")
         result.update(tail(folder / "step.txt"))
+        step = step_figures(folder / "step.txt")
+        runner.agree("tail peak-to-peak (mV)", result["tail_pp_mv"], result["tail_vd_pp_mv"], 0.01)
+        runner.agree(f"error {ERROR_AFTER_NS:g} ns after the phi1 edge (mV)", result["error_mv"],
+                     step["error_mv"], 0.01, 0.001)
+        runner.agree(f"output {END_AFTER_NS:g} ns after the phi1 edge (V)", result["vd_end"], step["vd_end"],
+                     1e-5, 0.0)
+        runner.agree("amplify-phase rest current (uA)", result["amplify_rest_ua"], step["amplify_rest_ua"],
+                     0.01, 0.001)
     except BenchError as error:
         raise BenchError(f"{point[0]} step: {error}") from None
-    if abs(result["tail_vd_pp_mv"] - result["tail_pp_mv"]) > 0.01 + 0.01 * result["tail_pp_mv"]:
-        raise BenchError(f"{point[0]} step: the waveform's tail of {result['tail_vd_pp_mv']:.3f} mV "
-                         f"disagrees with the deck's {result['tail_pp_mv']:.3f} mV")
+    try:
+        cycle = cycle_figures(folder / "cycle.txt")
+        for key in ("cycle_supply_ua", "peak_supply_ua"):
+            runner.agree(f"{key}", result[key], cycle[key], 0.01, 0.001)
+    except BenchError as error:
+        raise BenchError(f"{point[0]} cycle: {error}") from None
     return result
 
 
 def run(points=POINTS, workers=MAX_WORKERS, netlist=NETLIST, build=BUILD, load_pf=LOAD_PF):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda point: run_point(point, netlist, build, load_pf), points))
+    """Every deck at every point; a refused point is runner.Refused with its reason, and the others go on."""
+    return runner.run_points(lambda point: run_point(point, netlist, build, load_pf), points, workers)
+
+
+def cm_drift(netlist=NETLIST, build=BUILD / "cm_drift", workers=MAX_WORKERS):
+    """The common-mode drift deck at tt, 27 C, once for each injected charge, each run in its own folder."""
+    point = POINTS[1]
+
+    def one(item):
+        folder = runner.fresh_folder(Path(build) / item[0])
+        shutil.copy(netlist, folder / "ringamp.spice")
+        figures, seconds = runner.run_deck(CM_DRIFT, dict(values(point), **{"@QINJ@": f"{item[1]:g}f"}), folder)
+        return dict(figures, qinj_fc=item[1], seconds=round(seconds, 1))
+
+    return runner.run_points(one, [(f"qinj_{charge:g}f", charge) for charge in CM_DRIFT_CHARGES_FC], workers)
 
 
 # DESIGN VARIANTS
@@ -281,7 +318,14 @@ def table(results):
         "| Cycle pair (uA) | Long-phase output (V) | Gain estimate (dB) |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
+    corners = {point[0]: point for point in POINTS}
     for row in results:
+        if isinstance(row, Refused):
+            _, mos, res, cap, temp = corners[row.point]
+            reason = row.reason.replace("|", "/")
+            lines.append(f"| {row.point} | {mos[4:]}, {res[4:]}, {cap[4:]}, {temp} C | refused: {reason} "
+                         + "| - " * 12 + "|")
+            continue
         corner = f"{row['mos'][4:]}, {row['res'][4:]}, {row['cap'][4:]}, {row['temp']} C"
         if row["limit_cycle"]:
             gain = "limit cycle"
@@ -308,6 +352,8 @@ def main(argv=None):
     parser.add_argument("--name", default="variant", help="folder name of a variant run")
     parser.add_argument("--load", type=float, default=LOAD_PF, metavar="PF",
                         help="load on each output in pF, run under build/sizing/NAME when changed")
+    parser.add_argument("--cm-drift", action="store_true",
+                        help="run the common-mode drift bench at tt, 27 C instead of the sizing decks")
     arguments = parser.parse_args(argv)
     if not math.isfinite(arguments.load) or arguments.load < 0:
         parser.error(f"--load must be a capacitance of 0 pF or more, got {arguments.load}")
@@ -335,17 +381,40 @@ def main(argv=None):
         return 1
 
     start = time.monotonic()
-    try:
-        results = run(points, workers, netlist, build, arguments.load)
-    except BenchError as error:
-        print(f"sizing: {error}; no results written", file=sys.stderr)
-        return 1
+    if arguments.cm_drift:
+        return report_cm_drift(cm_drift(netlist, build / "cm_drift", workers), time.monotonic() - start)
+    results = run(points, workers, netlist, build, arguments.load)
     build.mkdir(parents=True, exist_ok=True)
-    (build / "results.json").write_text(json.dumps(results, indent=1))
+    (build / "results.json").write_text(json.dumps(
+        [{"point": row.point, "refused": row.reason} if isinstance(row, Refused) else row for row in results],
+        indent=1))
     print(table(results))
-    seconds = {deck: max(row[f"{deck}_seconds"] for row in results) for deck in DECKS}
-    print(f"\n{len(results)} points in {time.monotonic() - start:.0f} s with {workers} workers, "
-          f"slowest run per deck: " + ", ".join(f"{deck} {value:.1f} s" for deck, value in seconds.items()))
+    measured = [row for row in results if not isinstance(row, Refused)]
+    refused = [row for row in results if isinstance(row, Refused)]
+    if measured:
+        seconds = {deck: max(row[f"{deck}_seconds"] for row in measured) for deck in DECKS}
+        print(f"\n{len(measured)} points in {time.monotonic() - start:.0f} s with {workers} workers, "
+              f"slowest run per deck: " + ", ".join(f"{deck} {value:.1f} s" for deck, value in seconds.items()))
+    for row in refused:
+        print(f"sizing: {row.point} refused: {row.reason}", file=sys.stderr)
+    return 1 if refused else 0
+
+
+def report_cm_drift(results, seconds):
+    refused = [row for row in results if isinstance(row, Refused)]
+    for row in refused:
+        print(f"cm-drift: {row.point} refused: {row.reason}", file=sys.stderr)
+    if refused:
+        return 1
+    print("| qinj a period | Drift over periods 1 to 10 (mV) | Drift over periods 1 to 40 (mV) "
+          "| Error against vcm after 40 periods (mV) | Summing node against vcm at the end of phi1 (mV) "
+          "| Core input against its reset level (mV) |")
+    print("|---|---|---|---|---|---|")
+    for row in results:
+        print(f"| {row['qinj_fc']:g} fC | {row['drift_10_mv']:+.2f} | {row['drift_40_mv']:+.2f} "
+              f"| {row['error_40_mv']:+.1f} | {row['residue_40_mv']:+.2f} | {row['core_error_40_mv']:+.2f} |")
+    print(f"\n{len(results)} runs in {seconds:.0f} s, slowest {max(row['seconds'] for row in results):.0f} s "
+          "on one thread")
     return 0
 
 

@@ -19,10 +19,11 @@ def steps(build, points=ringamp.POINTS):
     """Time after the phi1 edge (ns) and the differential error against the last value (mV) of each point."""
     result = {}
     for point in points:
-        time_ns, outp, outn = ringamp.read_step(Path(build) / point[0] / "step.txt")
-        differential = outp - outn
-        ringamp.confirm_step(ringamp.step_level(time_ns, differential))
-        result[point[0]] = (time_ns - ringamp.STEP_START_NS, (differential - differential[-1]) * 1e3)
+        time_ns, vectors = ringamp.read_waveform(Path(build) / point[0] / "step.txt", ringamp.STEP_VECTORS)
+        edge = ringamp.rising_edges(time_ns, vectors["phi1"])[0]
+        differential = vectors["outp"] - vectors["outn"]
+        ringamp.confirm_step(ringamp.step_level(time_ns, differential, edge))
+        result[point[0]] = (time_ns - edge, (differential - differential[-1]) * 1e3)
     return result
 
 

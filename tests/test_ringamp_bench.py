@@ -1,47 +1,32 @@
+import json
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import numpy
 import pytest
 
-from dufringsizer import design, ringamp
+from dufringsizer import design, ringamp, runner
 
-LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-vd_9ns              =  2.992000e-01
-error_mv = -1.47110e+00
-"""
+EDGE_NS = 1.5  # phi1 edge of the synthetic waveforms, as in the step deck
 
 
-def test_figures_are_read():
-    figures = ringamp.parse_figures(LOG, ["vd_9ns", "error_mv"])
-    assert figures["error_mv"] == pytest.approx(-1.4711)
-    assert figures["vd_9ns"] == pytest.approx(0.2992)
+def clock(time_ns, edges_ns=(EDGE_NS,), width_ns=None):
+    """phi1 rising by 1.2 V over 0.1 ns at each edge, and falling width_ns later when given."""
+    level = numpy.zeros_like(time_ns)
+    for edge in edges_ns:
+        rise = numpy.clip((time_ns - edge) / 0.1, 0, 1)
+        fall = numpy.clip((time_ns - edge - width_ns) / 0.1, 0, 1) if width_ns else 0
+        level += 1.2 * (rise - fall)
+    return level
 
 
-def test_missing_figure_fails():
-    with pytest.raises(ringamp.BenchError, match="tail_pp_mv"):
-        ringamp.parse_figures(LOG, ["error_mv", "tail_pp_mv"])
-
-
-def test_garbled_figure_fails():
-    with pytest.raises(ringamp.BenchError, match="unreadable"):
-        ringamp.parse_figures("error_mv = nothing\n", ["error_mv"])
-
-
-@pytest.mark.parametrize("line", [
-    "Error: measure  vd_end  find(AT) : out of interval",
-    "Warning: singular matrix:  check node xdut.ap",
-    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09",
-])
-def test_simulator_trouble_fails(line):
-    with pytest.raises(ringamp.BenchError, match="ngspice reported"):
-        ringamp.parse_figures(LOG + line + "\n", ["error_mv"])
-
-
-def write_waveform(path, time_ns, outp, outn):
-    columns = [time_ns * 1e-9, outp, time_ns * 1e-9, outn]
+def write_waveform(path, time_ns, outp, outn, supply=None, phi1=None):
+    """A step-deck waveform: outp, outn, sump, sumn, the supply current and phi1, each with its time column."""
+    supply = numpy.full_like(time_ns, -3e-4) if supply is None else supply
+    phi1 = clock(time_ns) if phi1 is None else phi1
+    vectors = [outp, outn, numpy.full_like(time_ns, 0.6), numpy.full_like(time_ns, 0.6), supply, phi1]
+    columns = [column for vector in vectors for column in (time_ns * 1e-9, vector)]
     numpy.savetxt(path, numpy.column_stack(columns))
     return path
 
@@ -49,7 +34,7 @@ def write_waveform(path, time_ns, outp, outn):
 def waveform(tmp_path, last_excursion_mv, at_ns):
     """Outputs at vcm until the phi1 edge, then 0.3 V apart, with outp high by the excursion until at_ns."""
     time_ns = numpy.linspace(0, 50, 501)
-    stepped = time_ns >= ringamp.STEP_START_NS
+    stepped = time_ns >= EDGE_NS
     outp = numpy.where(stepped, 0.75, 0.6)
     outn = numpy.where(stepped, 0.45, 0.6)
     outp[stepped & (time_ns < at_ns)] += last_excursion_mv * 1e-3
@@ -58,7 +43,7 @@ def waveform(tmp_path, last_excursion_mv, at_ns):
 
 def test_settle_time_just_outside_band(tmp_path):
     path = waveform(tmp_path, 1.01, 20.0)
-    assert ringamp.settle_time_ns(path) == pytest.approx(20.0 - ringamp.STEP_START_NS)
+    assert ringamp.settle_time_ns(path) == pytest.approx(20.0 - EDGE_NS)
 
 
 def test_settle_time_just_inside_band(tmp_path):
@@ -109,58 +94,146 @@ def test_step_is_confirmed_within_ten_percent(final, taken):
             ringamp.confirm_step(final)
 
 
-def fake_ngspice(step_outputs, figures=None):
-    """A stand-in for ngspice that prints every figure of each deck and writes the step waveform."""
-    values = dict.fromkeys((name for _, names in ringamp.DECKS.values() for name in names), 0.5)
-    values.update(figures or {})
+def step_deck(time_ns, outp, outn, supply, at_ns=EDGE_NS + 9.0):
+    """The step deck's own figures of a waveform, as its meas lines take them."""
+    differential = outp - outn
+    end = numpy.interp(EDGE_NS + 200.0, time_ns, differential)
+    late = differential[(time_ns >= EDGE_NS + 100.0) & (time_ns <= EDGE_NS + 200.0)]
+    at = numpy.interp(at_ns, time_ns, differential)
+    return {"vd_9ns": at, "vd_end": end, "error_mv": 1e3 * (at - end), "overshoot_mv": 0.0,
+            "tail_pp_mv": 1e3 * (late.max() - late.min()),
+            "amplify_rest_ua": -1e6 * numpy.interp(EDGE_NS + 200.0, time_ns, supply)}
 
-    def run(command, cwd, **_):
-        time_ns = numpy.linspace(0, 202, 2021)
-        outp, outn = step_outputs(time_ns)
-        write_waveform(Path(cwd) / "step.txt", time_ns, outp, outn)
-        log = "".join(f"{name} = {value}\n" for name, value in values.items())
-        return subprocess.CompletedProcess(command, 0, log, "")
+
+def cycle_deck(time_ns, supply, window_ns=(41.0, 61.0)):
+    inside = (time_ns >= window_ns[0]) & (time_ns <= window_ns[1])
+    average = numpy.trapezoid(supply[inside], time_ns[inside]) / (window_ns[1] - window_ns[0])
+    return {"cycle_supply_ua": -1e6 * average, "peak_supply_ua": -1e6 * supply[inside].min()}
+
+
+def fake_ngspice(step_outputs, figures=None, at_ns=EDGE_NS + 9.0, window_ns=(41.0, 61.0)):
+    """A stand-in for runner.run that writes each deck's waveform and prints the deck's figures of it."""
+    def run(folder, deck_name, names, guard_s=None):
+        folder = Path(folder)
+        values = dict.fromkeys(names, 0.5)
+        if deck_name == "ringamp_step.sp":
+            time_ns = numpy.linspace(0, 202, 2021)
+            outp, outn = step_outputs(time_ns)
+            supply = -3e-4 - 4e-5 * numpy.exp(-numpy.clip(time_ns - EDGE_NS, 0, None) / 60.0)
+            write_waveform(folder / "step.txt", time_ns, outp, outn, supply)
+            values.update(step_deck(time_ns, outp, outn, supply, at_ns))
+        elif deck_name == "ringamp_cycle.sp":
+            time_ns = numpy.linspace(0, 62, 6201)
+            phi1 = clock(time_ns, (1.5, 21.5, 41.5, 61.5), 9.6)
+            supply = -3e-4 - 2e-4 * phi1 / 1.2
+            numpy.savetxt(folder / "cycle.txt", numpy.column_stack([time_ns * 1e-9, supply, time_ns * 1e-9, phi1]))
+            values.update(cycle_deck(time_ns, supply, window_ns))
+        values.update({name: value for name, value in (figures or {}).items() if name in names})
+        return {name: float(value) for name, value in values.items()}, 0.1
     return run
+
+
+def settling(time_ns):
+    settle = 1 - numpy.exp(-numpy.clip(time_ns - EDGE_NS, 0, None) / 2.0)
+    return 0.6 + 0.149 * settle, 0.6 - 0.149 * settle
+
+
+def run_fake(tmp_path, monkeypatch, outputs=settling, **options):
+    monkeypatch.setattr(runner, "run", fake_ngspice(outputs, **options))
+    netlist = tmp_path / "ringamp.spice"
+    netlist.write_text("")
+    return ringamp.run_point(ringamp.POINTS[1], netlist, tmp_path)
 
 
 def test_a_dead_output_fails_the_point(tmp_path, monkeypatch):
     flat = lambda time_ns: (numpy.full_like(time_ns, 0.6), numpy.full_like(time_ns, 0.6))
-    monkeypatch.setattr(ringamp.subprocess, "run", fake_ngspice(flat, {"vd_end": 0.0, "error_mv": 0.0,
-                                                                        "tail_pp_mv": 0.0}))
-    netlist = tmp_path / "ringamp.spice"
-    netlist.write_text("")
     with pytest.raises(ringamp.BenchError, match="tt_27 step: long-phase output 0 V is not the 0.3 V step"):
-        ringamp.run_point(ringamp.POINTS[1], netlist, tmp_path)
+        run_fake(tmp_path, monkeypatch, flat)
 
 
 def test_a_stepping_output_passes_the_point(tmp_path, monkeypatch):
-    def stepped(time_ns):
-        settle = 1 - numpy.exp(-numpy.clip(time_ns - ringamp.STEP_START_NS, 0, None) / 2.0)
-        return 0.6 + 0.149 * settle, 0.6 - 0.149 * settle
-    monkeypatch.setattr(ringamp.subprocess, "run", fake_ngspice(stepped, {"vd_end": 0.298, "tail_pp_mv": 0.0}))
-    netlist = tmp_path / "ringamp.spice"
-    netlist.write_text("")
-    result = ringamp.run_point(ringamp.POINTS[1], netlist, tmp_path)
+    result = run_fake(tmp_path, monkeypatch)
     # 0.298 V to 1 mV with a 2 ns time constant: 2 ln(298) = 11.4 ns
     assert result["settle_ns"] == pytest.approx(2 * math.log(298), abs=0.11)
+    # 9 ns after the edge: 298 mV e^-4.5 = 3.31 mV short of the end
+    assert result["error_mv"] == pytest.approx(-298 * math.exp(-4.5), rel=0.01)
+    # 300 uA, and 200 uA more while phi1 is high, 9.6 ns of the 20 ns period
+    assert result["cycle_supply_ua"] == pytest.approx(300 + 200 * 9.6 / 20, rel=0.001)
     assert not result["limit_cycle"]
 
 
 def test_a_waveform_that_disagrees_with_the_deck_fails(tmp_path, monkeypatch):
     def stepped(time_ns):
-        return numpy.where(time_ns < 1.5, 0.6, 0.749), numpy.where(time_ns < 1.5, 0.6, 0.451)
-    monkeypatch.setattr(ringamp.subprocess, "run", fake_ngspice(stepped, {"vd_end": 0.298, "tail_pp_mv": 0.5}))
-    netlist = tmp_path / "ringamp.spice"
-    netlist.write_text("")
-    with pytest.raises(ringamp.BenchError, match="disagrees with the deck"):
-        ringamp.run_point(ringamp.POINTS[1], netlist, tmp_path)
+        return numpy.where(time_ns < EDGE_NS, 0.6, 0.749), numpy.where(time_ns < EDGE_NS, 0.6, 0.451)
+    with pytest.raises(ringamp.BenchError, match="tail peak-to-peak .* disagrees with the deck"):
+        run_fake(tmp_path, monkeypatch, stepped, figures={"tail_pp_mv": 0.5})
+
+
+def test_an_error_taken_at_nine_nanoseconds_from_time_zero_fails(tmp_path, monkeypatch):
+    # the deck's measurement moved from 10.5 ns to 9 ns, 1.5 ns early
+    with pytest.raises(ringamp.BenchError, match="tt_27 step: the waveform's error 9 ns after the phi1 edge"):
+        run_fake(tmp_path, monkeypatch, at_ns=9.0)
+
+
+@pytest.mark.parametrize("figure, value, message", [
+    ("error_mv", -298 * math.exp(-4.5) + 0.02, "error 9 ns"),
+    ("amplify_rest_ua", 300.2, "rest current"),
+    ("cycle_supply_ua", 396.0 * 1.01, "cycle_supply_ua"),
+    ("peak_supply_ua", 499.0, "peak_supply_ua"),
+])
+def test_a_current_or_error_that_its_waveform_does_not_repeat_fails(tmp_path, monkeypatch, figure, value, message):
+    with pytest.raises(ringamp.BenchError, match=message):
+        run_fake(tmp_path, monkeypatch, figures={figure: value})
+
+
+def test_a_cycle_window_of_a_half_period_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ringamp, "CYCLE_WINDOW_NS", (41.0, 51.0))
+    with pytest.raises(ringamp.BenchError, match="not whole periods of 20 ns"):
+        run_fake(tmp_path, monkeypatch, window_ns=(41.0, 51.0))
+
+
+def test_the_edge_is_read_from_the_clock(tmp_path):
+    # a step deck whose phi1 rises 2 ns late gives an edge 2 ns late and the settling time from there
+    time_ns = numpy.linspace(0, 210, 2101)
+    late = time_ns >= EDGE_NS + 2.0
+    path = write_waveform(tmp_path / "step.txt", time_ns, numpy.where(late, 0.75, 0.6),
+                          numpy.where(late, 0.45, 0.6), phi1=clock(time_ns, (EDGE_NS + 2.0,)))
+    assert ringamp.step_figures(path)["edge_ns"] == pytest.approx(EDGE_NS + 2.0, abs=1e-9)
+    assert ringamp.rising_edges(time_ns, clock(time_ns, (3.5, 43.5), 5.0)) == pytest.approx([3.5, 43.5], abs=1e-9)
+
+
+def deck_times(deck):
+    """The phi1 edge of a sizing deck and the times of its meas lines, in ns."""
+    text = (ringamp.BENCHES / deck).read_text()
+    times = {}
+    for name, keyword, value in re.findall(r"^meas tran (\w+) .*?(at|from)=([0-9.]+)n", text, re.MULTILINE):
+        times[name] = float(value)
+    windows = {name: (float(start), float(stop)) for name, start, stop in
+               re.findall(r"^meas tran (\w+) .*from=([0-9.]+)n to=([0-9.]+)n", text, re.MULTILINE)}
+    return text, times, windows
+
+
+def test_step_deck_measures_from_the_phi1_edge():
+    text, times, windows = deck_times("ringamp_step.sp")
+    edge = float(re.search(r"^vphi1 phi1 0 pwl\(0 0 ([0-9.]+)n 0 ", text, re.MULTILINE).group(1))
+    assert times["vd_9ns"] == pytest.approx(edge + ringamp.ERROR_AFTER_NS)
+    assert times["vd_end"] == times["vc_end"] == times["supply_end"] == pytest.approx(edge + ringamp.END_AFTER_NS)
+    assert windows["vd_pp_tail"] == pytest.approx((edge + 100.0, edge + 200.0))
+    assert ringamp.TAIL_AFTER_NS == (100.0, 200.0)
+
+
+def test_cycle_deck_averages_over_one_period():
+    text, _, windows = deck_times("ringamp_cycle.sp")
+    period = float(re.search(r"^vphi1 phi1 0 pulse\(.* ([0-9.]+)n\)$", text, re.MULTILINE).group(1))
+    assert windows["supply_avg"] == windows["supply_peak"] == ringamp.CYCLE_WINDOW_NS
+    assert ringamp.CYCLE_WINDOW_NS[1] - ringamp.CYCLE_WINDOW_NS[0] == period
 
 
 # LIMIT CYCLES
 def tail_waveform(tmp_path, differential_mv, common_mv=lambda time_ns: 0 * time_ns, end_ns=202.0):
     """Outputs of a settled 0.3 V step with differential and common-mode disturbances in mV."""
     time_ns = numpy.linspace(0, end_ns, int(end_ns * 50) + 1)
-    stepped = numpy.where(time_ns >= ringamp.STEP_START_NS, 0.15, 0.0)
+    stepped = numpy.where(time_ns >= EDGE_NS, 0.15, 0.0)
     difference = stepped + differential_mv(time_ns) * 1e-3 / 2
     common = 0.6 + common_mv(time_ns) * 1e-3
     return write_waveform(tmp_path / "step.txt", time_ns, common + difference, common - difference)
@@ -244,27 +317,30 @@ def test_a_large_limit_cycle_is_a_row_whatever_its_phase_at_the_end(tmp_path, mo
     # 65 mV about 0.298 V, ending in a trough 0.033 V below the step, more than 10% off
     def cycling(time_ns):
         swing = 0.0327 * numpy.sin(2 * numpy.pi * (time_ns - 202.0) / 7.0 - numpy.pi / 2)
-        difference = numpy.where(time_ns < ringamp.STEP_START_NS, 0.0, 0.298 + swing)
+        difference = numpy.where(time_ns < EDGE_NS, 0.0, 0.298 + swing)
         return 0.6 + difference / 2, 0.6 - difference / 2
-    time_ns = numpy.linspace(0, 202, 2021)
-    outp, outn = cycling(time_ns)
-    late = (outp - outn)[(time_ns >= 101.5) & (time_ns <= 201.5)]
-    figures = {"vd_end": 0.2653, "tail_pp_mv": 1e3 * (late.max() - late.min())}
-    monkeypatch.setattr(ringamp.subprocess, "run", fake_ngspice(cycling, figures))
-    netlist = tmp_path / "ringamp.spice"
-    netlist.write_text("")
-    result = ringamp.run_point(ringamp.POINTS[1], netlist, tmp_path)
+    result = run_fake(tmp_path, monkeypatch, cycling)
+    assert result["vd_end"] < 0.27
     assert result["limit_cycle"]
     assert "limit cycle" in ringamp.table([dict(row(True, 0.2653), **result)])
 
 
-def test_a_refused_point_ends_the_run_with_a_message(monkeypatch, capsys):
-    def refuse(*arguments):
-        raise ringamp.BenchError("tt_27 step: long-phase output 0 V is not the 0.3 V step")
-    monkeypatch.setattr(ringamp, "run", refuse)
+def test_a_refused_point_is_recorded_and_the_others_go_on(tmp_path, monkeypatch, capsys):
+    def point(point, netlist, build, load_pf):
+        if point[0] == "tt_27":
+            raise ringamp.BenchError("tt_27 step: long-phase output 0 V is not the 0.3 V step")
+        return dict(row(False, 0.2981), point=point[0], reset_seconds=0.2, step_seconds=9.0, cycle_seconds=4.0)
+    monkeypatch.setattr(ringamp, "run_point", point)
+    monkeypatch.setattr(ringamp, "BUILD", tmp_path)
     monkeypatch.setattr(ringamp.schematic, "checked_netlist", lambda design: Path("ringamp.spice"))
-    assert ringamp.main(["--points", "tt_27"]) == 1
-    assert "no results written" in capsys.readouterr().err
+    assert ringamp.main(["--points", "tt_27", "ss_125"]) == 1
+    out, err = capsys.readouterr()
+    assert "tt_27 refused: tt_27 step: long-phase output 0 V" in err
+    assert "| tt_27 | tt, typ, typ, 27 C | refused: tt_27 step: long-phase output" in out
+    assert "| ss_125 | tt, typ, typ, 27 C | 1.0 |" in out
+    records = json.loads((tmp_path / "results.json").read_text())
+    assert records[0] == {"point": "tt_27", "refused": "tt_27 step: long-phase output 0 V is not the 0.3 V step"}
+    assert records[1]["point"] == "ss_125" and records[1]["error_mv"] == 0.5
 
 
 def test_tail_refuses_a_short_or_garbled_waveform(tmp_path):
@@ -280,9 +356,9 @@ def test_tail_refuses_a_short_or_garbled_waveform(tmp_path):
 
 def test_non_numbers_fail():
     with pytest.raises(ringamp.BenchError, match="not a number"):
-        ringamp.parse_figures("tail_pp_mv = nan\nvd_end = inf\n", ["tail_pp_mv", "vd_end"])
+        runner.parse_figures("tail_pp_mv = nan\nvd_end = inf\n", ["tail_pp_mv", "vd_end"])
     with pytest.raises(ringamp.BenchError, match="not a number"):
-        ringamp.parse_figures("vd_end = -inf\n", ["vd_end"])
+        runner.parse_figures("vd_end = -inf\n", ["vd_end"])
     for final in (float("nan"), float("inf")):
         with pytest.raises(ringamp.BenchError):
             ringamp.gain_db(final)
@@ -301,7 +377,7 @@ def test_override_checks_values():
 def test_every_point_names_a_kit_section():
     sections = {}
     for kind, name in ringamp.LIBRARIES.items():
-        text = (ringamp.MODELS / "models" / name).read_text()
+        text = (runner.MODELS / "models" / name).read_text()
         sections[kind] = set(re.findall(r"^\.LIB (\w+)", text, re.MULTILINE | re.IGNORECASE))
     for name, mos, res, cap, temp in ringamp.POINTS:
         assert mos in sections["mos"]
@@ -330,18 +406,17 @@ def bench_network(text):
     return values, levels
 
 
-@pytest.mark.parametrize("deck", ["ringamp_step.sp", "ringamp_cycle.sp"])
+@pytest.mark.parametrize("deck", [ringamp.DECKS["step"], ringamp.DECKS["cycle"], ringamp.CM_DRIFT])
 def test_bench_network_comes_from_one_place(deck, tmp_path):
-    template = (ringamp.BENCHES / deck).read_text()
-    assert not re.search(r"^c[suip][pn] \S+ \S+ [0-9]", template, re.MULTILINE)
-    ringamp.write_deck(deck, ringamp.POINTS[1], tmp_path)
-    values, _ = bench_network((tmp_path / deck).read_text())
+    assert not re.search(r"^c[suip][pn] \S+ \S+ [0-9]", deck.template.read_text(), re.MULTILINE)
+    path = runner.write(deck.template, dict(ringamp.values(ringamp.POINTS[1]), **{"@QINJ@": "4f"}), tmp_path)
+    values, _ = bench_network(path.read_text())
     assert values["ci"] / (values["cs"] + values["cu"] + values["cp"] + values["ci"]) == \
         pytest.approx(ringamp.FEEDBACK, rel=1e-9)
 
 
 def test_step_deck_applies_the_expected_step(tmp_path):
-    ringamp.write_deck("ringamp_step.sp", ringamp.POINTS[1], tmp_path)
+    ringamp.write_deck(ringamp.DECKS["step"], ringamp.POINTS[1], tmp_path)
     values, levels = bench_network((tmp_path / "ringamp_step.sp").read_text())
     assert sorted(levels) == pytest.approx([0.45, 0.75])
     assert (levels[1] - levels[0]) * values["cs"] / values["ci"] == pytest.approx(ringamp.STEP_V)
@@ -385,14 +460,14 @@ def test_sizing_refuses_a_schematic_older_than_the_design(tmp_path, monkeypatch,
 # OUTPUT LOAD
 def test_load_is_written_into_the_step_deck(tmp_path):
     point = ringamp.POINTS[1]
-    ringamp.write_deck("ringamp_step.sp", point, tmp_path, 2.5)
+    ringamp.write_deck(ringamp.DECKS["step"], point, tmp_path, 2.5)
     text = (tmp_path / "ringamp_step.sp").read_text()
     assert "clp outp 0 2.5p" in text
     assert "cln outn 0 2.5p" in text
 
 
 def test_default_load_is_one_picofarad(tmp_path):
-    ringamp.write_deck("ringamp_cycle.sp", ringamp.POINTS[1], tmp_path)
+    ringamp.write_deck(ringamp.DECKS["cycle"], ringamp.POINTS[1], tmp_path)
     assert "clp outp 0 1p" in (tmp_path / "ringamp_cycle.sp").read_text()
 
 

@@ -53,6 +53,7 @@ meas tran supply_peak min i(vdd) from=41.0n to=61.0n
 meas tran vd_cycle3 find v(outp) at=50.5n
 let cycle_supply_ua = -1e6*supply_avg
 let peak_supply_ua = -1e6*supply_peak
-print cycle_supply_ua peak_supply_ua vd_cycle3
+print cycle_supply_ua peak_supply_ua
+wrdata cycle.txt i(vdd) v(phi1)
 .endc
 .end

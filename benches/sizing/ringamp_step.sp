@@ -62,7 +62,8 @@ let overshoot_mv = 1000*(vd_max-vd_end)
 let tail_pp_mv = 1000*vd_pp_tail
 let amplify_rest_ua = -1e6*supply_end
 let tail_supply_pp_ua = 1e6*supply_pp_tail
-print vd_9ns vd_end error_mv overshoot_mv tail_pp_mv vc_end amplify_rest_ua tail_supply_pp_ua
-wrdata step.txt v(outp) v(outn) v(sump) v(sumn) i(vdd)
+* meas has printed its own results, and each figure must appear once in the log
+print error_mv overshoot_mv tail_pp_mv amplify_rest_ua tail_supply_pp_ua
+wrdata step.txt v(outp) v(outn) v(sump) v(sumn) i(vdd) v(phi1)
 .endc
 .end

@@ -1,20 +1,16 @@
 """ngspice runs of the noise budget: switch networks, the static phi1 case and the reset case.
 
-Each run is one deck in its own folder under build/budget, with the kit's
-.spiceinit beside it, one thread, and a figure list that must be complete.
+Each run is one deck in its own folder under build/budget, written and run
+by dufringsizer.runner.
 """
-import concurrent.futures
 import os
 import re
-import shutil
-import subprocess
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
-from dufringsizer import ringamp
+from dufringsizer import ringamp, runner
 from dufringsizer.devices import cmim_capacitance, mos_fingers
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -44,17 +40,23 @@ SWITCHES = {
 }
 SWITCH_L_UM = 0.13
 
-SWITCH_FIGURES = ["c_cs", "c_cu", "c_cc", "v2_in_lo", "v2_in_mid", "v2_in_hi", "v2_vcm",
-                  "v2_refp", "v2_refn", "v2_sum", "v2_rst"]
-PHI1_FIGURES = ["out_p", "out_n", "hold_p_mv", "hold_n_mv", "sum_p", "sum_n", "i1_p_ua", "i1_n_ua",
-                "supply_ua", "h_in", "h_cc", "h_q", "core_density_v2hz"]
+# name, template, figures, recorded seconds on one thread
+DECKS = {
+    "switches": runner.Deck(BENCHES / "switches.sp", (
+        "c_cs", "c_cu", "c_cc", "v2_in_lo", "v2_in_mid", "v2_in_hi", "v2_vcm", "v2_refp", "v2_refn", "v2_sum",
+        "v2_rst"), 0.37),
+    "phi1": runner.Deck(BENCHES / "phi1.sp", (
+        "out_p", "out_n", "hold_p_mv", "hold_n_mv", "sum_p", "sum_n", "i1_p_ua", "i1_n_ua", "supply_ua", "h_in",
+        "h_cc", "h_q", "core_density_v2hz"), 0.62),
+    "reset": runner.Deck(BENCHES / "reset.sp", (
+        "rest_p", "rest_n", "hold_p_mv", "hold_n_mv", "release_hold_p_mv", "i1_p_ua", "i1_n_ua", "c_release"),
+        1.17),
+}
 # white region of the core's input-referred noise, above the flicker corner and below the
 # frequencies where the loop's transfer has fallen away
 CORE_BAND_HZ = (25e6, 400e6)
-RESET_FIGURES = ["rest_p", "rest_n", "hold_p_mv", "hold_n_mv", "release_hold_p_mv", "i1_p_ua", "i1_n_ua",
-                 "c_release"]
 
-BenchError = ringamp.BenchError
+BenchError = runner.BenchError
 
 
 @dataclass(frozen=True)
@@ -140,64 +142,6 @@ def tokens(point, capacitors, design):
     return values
 
 
-def write_deck(template, values, folder):
-    text = (BENCHES / template).read_text()
-    for token, value in values.items():
-        text = text.replace(token, value)
-    left = re.findall(r"@[A-Z_]+@", text)
-    if left:
-        raise BenchError(f"{template} still holds {', '.join(sorted(set(left)))}")
-    (folder / template).write_text(text)
-
-
-def run_deck(folder, template, names):
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    start = time.monotonic()
-    run = subprocess.run(["ngspice", "-b", template], cwd=folder, env=environment, capture_output=True, text=True)
-    seconds = time.monotonic() - start
-    log = run.stdout + run.stderr
-    (folder / (Path(template).stem + ".log")).write_text(log)
-    if run.returncode != 0:
-        raise BenchError(f"{folder.name} {template}: ngspice exited with {run.returncode}")
-    try:
-        figures = ringamp.parse_figures(log, names)
-    except BenchError as error:
-        raise BenchError(f"{folder.name} {template}: {error}") from None
-    return figures, seconds
-
-
-# RAW FILES
-def read_raw(path):
-    """Vectors of an ngspice ASCII raw file of real values, by name."""
-    path = Path(path)
-    if not path.exists():
-        raise BenchError(f"{path} was not written")
-    lines = path.read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError):
-        raise BenchError(f"{path} is not an ngspice ASCII raw file") from None
-    names = []
-    for line in lines[start:start + count]:
-        fields = line.split()
-        if len(fields) < 2:
-            raise BenchError(f"{path}: unreadable variable line {line!r}")
-        names.append(fields[1])
-    numbers = " ".join(lines[values_at:]).split()
-    if len(numbers) != points * (count + 1) or points < 2:
-        raise BenchError(f"{path} holds {len(numbers)} numbers, not {points} points of {count} variables")
-    try:
-        table = numpy.array(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
-    except ValueError:
-        raise BenchError(f"{path} holds a value that is not a number") from None
-    if not numpy.all(numpy.isfinite(table)):
-        raise BenchError(f"{path} holds a value that is not finite")
-    return {name: table[:, index] for index, name in enumerate(names)}
-
-
 def cds_weight(frequency, fs=FS_HZ):
     """Weight of the reset's correlated double sampling, half a period apart.
 
@@ -232,7 +176,7 @@ CMFB = re.compile(r"\.xdut\.xr[sf][pn]\[")
 
 def split_noise(path, fs=FS_HZ):
     """Weighted output noise power of a raw file: total, CMFB resistors, and the rest."""
-    vectors = read_raw(path)
+    vectors = runner.read_raw(path)
     if "frequency" not in vectors or "onoise_spectrum" not in vectors:
         raise BenchError(f"{path} holds no noise spectrum")
     frequency = vectors["frequency"]
@@ -271,26 +215,15 @@ def check_operating_point(point, phi1, reset):
         _check_range(f"{point} phi1 {key}", phi1[key], 0.59, 0.61)
 
 
-def fresh_folder(folder):
-    """An empty run folder with the kit's .spiceinit beside the deck."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(ringamp.SPICEINIT, folder / ".spiceinit")
-    return folder
-
-
 def run_point(point, capacitors, design, netlist_text, build):
-    folder = fresh_folder(Path(build) / point[0])
+    folder = runner.fresh_folder(Path(build) / point[0])
     (folder / "ringamp_probed.spice").write_text(probed_netlist(netlist_text, capacitors))
     values = tokens(point, capacitors, design)
     result = {"point": point[0], "mos": point[1], "res": point[2], "cap": point[3], "temp": point[4]}
     seconds = {}
     decks = {}
-    for deck, names in (("switches", SWITCH_FIGURES), ("phi1", PHI1_FIGURES), ("reset", RESET_FIGURES)):
-        write_deck(f"{deck}.sp", values, folder)
-        decks[deck], seconds[deck] = run_deck(folder, f"{deck}.sp", names)
+    for name, deck in DECKS.items():
+        decks[name], seconds[name] = runner.run_deck(deck, values, folder)
     check_operating_point(point[0], decks["phi1"], decks["reset"])
     result["switches"] = decks["switches"]
     result["phi1"] = dict(decks["phi1"], noise=split_noise(folder / "phi1_noise.raw"))
@@ -300,7 +233,7 @@ def run_point(point, capacitors, design, netlist_text, build):
 
 
 def run(capacitors, design, netlist_text, points=POINTS, workers=None, build=BUILD):
-    """Every deck at every point; a failure at any point fails the run."""
+    """Every deck at every point; a point that fails is runner.Refused with its reason, and the rest go on."""
     workers = workers or min(len(points), os.cpu_count() or 1)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda point: run_point(point, capacitors, design, netlist_text, build), points))
+    return runner.run_points(lambda point: run_point(point, capacitors, design, netlist_text, build), points,
+                             workers)

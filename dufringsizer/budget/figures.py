@@ -17,6 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot
 import numpy
 
+from dufringsizer import runner
 from dufringsizer.budget import benches, lines, report, sizing
 from dufringsizer.budget.benches import BenchError, Capacitors
 
@@ -55,7 +56,7 @@ def lines_png(round_, path, limit_uvrms):
     transients = transient_totals()
     for index, name in enumerate(names):
         for k, value in enumerate(transients.get(name, [])):
-            axes.plot(index, value, "kD", ms=4, label="transient, trnoise sources" if (index, k) == (
+            axes.plot(index, value, "kD", ms=4, label="transient, trrandom sources" if (index, k) == (
                 names.index(next(n for n in names if n in transients)), 0) else None)
     axes.set_ylabel("in-band power (uVrms^2)")
     axes.set_title(f"noise budget lines, {sizing.describe(round_.capacitors)}", fontsize=8)
@@ -88,7 +89,7 @@ def densities_png(round_, points, path):
         m = round_.measured[name]
         for deck, scale, style, label in (("phi1", 1 / m.h_in, "-", "phi1 (Ci, over the input transfer)"),
                                           ("reset", m.g, "--", "reset (C_C, times g)")):
-            vectors = benches.read_raw(benches.BUILD / name / f"{deck}_noise.raw")
+            vectors = runner.read_raw(benches.BUILD / name / f"{deck}_noise.raw")
             frequency = vectors["frequency"]
             axes.loglog(frequency, vectors["onoise_spectrum"] * scale * 1e9, color=colour, ls=style, lw=1.0,
                         label=f"{name} {label}")
@@ -113,18 +114,20 @@ def trnoise_rows():
     rows = []
     for path in sorted(benches.BUILD.glob("trnoise_*.json")):
         result = json.loads(path.read_text())
+        if result.get("kind") != "trrandom" or "two_sigma_db" not in result:
+            raise BenchError(f"{path} is not a record of the seeded trrandom check; rerun make budget-trnoise")
         what = result.get("only") or "all sources"
         first = result.get("first_seed", 1)
         seeds = f"{first} to {first + result['seeds'] - 1}"
         rows.append(f"| {result['point']} | {what} | {seeds} | {result['transient_uvrms']:.1f} | "
                     f"{result['budget_uvrms']:.1f} | {result['difference_db']:+.2f} | "
-                    f"{result['residue_uvrms']:.1f} | {'passes' if result['passes'] else 'fails'} | "
-                    f"{result['seconds']:.1f} | {made(path)} |")
+                    f"{result['two_sigma_db']:.2f} | {result['residue_uvrms']:.1f} | "
+                    f"{'passes' if result['passes'] else 'fails'} | {result['seconds']:.1f} | {made(path)} |")
     if not rows:
         return "No transient comparison has been run (make budget-trnoise).\n"
     head = ("| Point | Sources | Seeds | Transient (uVrms a cycle) | Budget (uVrms a cycle) | Difference (dB) "
-            "| Summing-node residue (uVrms) | Within 1.5 dB | Slowest run (s) | Run |\n"
-            "|---|---|---|---|---|---|---|---|---|---|\n")
+            "| 2 sigma of the scatter (dB) | Summing-node residue (uVrms) | Within 1.5 dB | Slowest run (s) | Run |\n"
+            "|---|---|---|---|---|---|---|---|---|---|---|\n")
     return head + "\n".join(rows) + "\n"
 
 
@@ -176,7 +179,7 @@ def write(doc=DOC):
         "",
         seconds_table(round_),
         "",
-        "## Transient with the trnoise sources",
+        "## Transient with the trrandom sources",
         "",
         trnoise_rows(),
     ]

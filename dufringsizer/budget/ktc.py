@@ -15,13 +15,13 @@ import sys
 from pathlib import Path
 
 from dufringsizer import design as design_file
-from dufringsizer import ringamp
+from dufringsizer import ringamp, runner
 from dufringsizer.budget import benches, lines, report
 from dufringsizer.budget.benches import BenchError
 
 TOLERANCE_DB = 0.5
 POINT = ringamp.POINTS[1]  # tt, 27 C
-FIGURES = ["v2_phi2", "v2_phi1", "c_cs"]
+DECK = runner.Deck(benches.BENCHES / "ktc.sp", ("v2_phi2", "v2_phi1", "c_cs"), 0.35)
 
 
 def evaluate(figures, cs_w, temp_c):
@@ -42,14 +42,11 @@ def evaluate(figures, cs_w, temp_c):
 
 
 def run(cs_w, build=benches.BUILD / "ktc"):
-    build = benches.fresh_folder(build)
-    capacitors = benches.Capacitors(cs_w, cs_w, cs_w, cs_w, cs_w)
+    build = runner.fresh_folder(build)
     values = {"@MOS@": POINT[1], "@RES@": POINT[2], "@CAP@": POINT[3], "@TEMP@": str(POINT[4]),
-              "@CS_W@": f"{capacitors.cs_w:g}"}
+              "@CS_W@": f"{cs_w:g}"}
     values.update(benches._switch_tokens())
-    benches.write_deck("ktc.sp", values, build)
-    figures, seconds = benches.run_deck(build, "ktc.sp", FIGURES)
-    return figures, seconds
+    return runner.run_deck(DECK, values, build)
 
 
 def main(argv=None):

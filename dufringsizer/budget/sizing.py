@@ -13,6 +13,7 @@ import math
 import time
 from dataclasses import dataclass
 
+from dufringsizer import runner
 from dufringsizer.budget import benches, lines
 from dufringsizer.budget.benches import BenchError, Capacitors
 from dufringsizer.devices import DeviceError, cmim_square
@@ -82,6 +83,10 @@ def search(measured, reference, loop, target_uvrms=SIZING_TARGET_UVRMS):
 def measure(capacitors, design, netlist_text, loop, points=benches.POINTS, workers=None, build=benches.BUILD):
     start = time.monotonic()
     results = benches.run(capacitors, design, netlist_text, points, workers, build)
+    refused = [row for row in results if isinstance(row, runner.Refused)]
+    if refused:
+        raise BenchError(f"{describe(capacitors)}: {len(refused)} of {len(results)} points refused; "
+                         + "; ".join(f"{row.point}: {row.reason}" for row in refused))
     measured = {row["point"]: lines.measured(row, capacitors) for row in results}
     values = {name: lines.lines(m, capacitors, loop["osr"]) for name, m in measured.items()}
     seconds = {row["point"]: row["seconds"] for row in results}
