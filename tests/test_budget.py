@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import shutil
@@ -7,24 +8,15 @@ from pathlib import Path
 
 import pytest
 
-from dufringsizer import design, devices
+from dufringsizer import design, devices, runner
 from dufringsizer.budget import benches, ktc, lines, report, sizing, trnoise
 from dufringsizer.budget.benches import BenchError, Capacitors
+
+from budget_points import CAPS, LOOP, OSR, measured
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 FAULTS = ROOT / "tests" / "faults"
-OSR = 16.0
-LOOP = {"bits": 5, "osr": OSR, "k1": 1.0, "dac1_gain": 1.0}
-CAPS = Capacitors(51.6, 9.1, 51.6, 58.0, 58.0)
-
-
-def measured(point="tt_27", temp=27.0, cap="cap_typ", cc_sample=8.5e-10, phi1_rest=1.2e-9, **f):
-    excess = {"in": 1.4, "vcm": 1.4, "ref": 1.45, "refp": 1.9, "refn": 1.0, "sum": 1.0, "reset_switch": 1.0}
-    excess.update(f)
-    return lines.Measured(point=point, temp=temp, cap=cap, f=excess, g=2.05, h_in=0.99,
-                          charge_to_input=1 / 4e-12, cc_sample=cc_sample, release_capacitance=0.55e-12,
-                          phi1_rest=phi1_rest, phi1_cmfb=1.7e-11, core_density=2.6e-17)
 
 
 # HAND CALCULATIONS
@@ -32,15 +24,15 @@ def test_ktc_of_one_picofarad_at_300_kelvin():
     per_side = math.sqrt(lines.BOLTZMANN * 300 / 1e-12)
     assert 1e6 * per_side == pytest.approx(64.4, abs=0.05)
     # per phase and differential: the two halves add
-    assert lines.ktc_differential(1e-12, 300) == pytest.approx(2 * per_side ** 2)
+    assert lines.ktc_differential(1e-12, 300) == pytest.approx(2 * per_side ** 2, rel=1e-6, abs=0)
     assert lines.uvrms(lines.ktc_differential(1e-12, 300)) == pytest.approx(91.0, abs=0.05)
 
 
 def test_cs_line_counts_two_phases():
     assert lines.CS_PHASES == ("phi2 sampling", "phi1 transfer")
     one = lines.ktc_differential(4e-12, 300)
-    assert lines.cs_line((1.0, 1.0), 4e-12, 300, 1.0) == pytest.approx(2 * one)
-    assert lines.cs_line((1.4, 1.0), 4e-12, 300, 16.0) == pytest.approx(2.4 * one / 16)
+    assert lines.cs_line((1.0, 1.0), 4e-12, 300, 1.0) == pytest.approx(2 * one, rel=1e-6, abs=0)
+    assert lines.cs_line((1.4, 1.0), 4e-12, 300, 16.0) == pytest.approx(2.4 * one / 16, rel=1e-6, abs=0)
     with pytest.raises(ValueError, match="one excess for each"):
         lines.cs_line((1.0,), 4e-12, 300, 1.0)
 
@@ -50,18 +42,18 @@ def test_lines_follow_the_plan_formulas():
     c = CAPS.at("cap_typ")
     kt = lines.BOLTZMANN * 300.15
     values = lines.lines(m, CAPS, OSR)
-    assert values["cs"] == pytest.approx(2 * (1.4 + 1.4) * kt / c["cs"] / OSR)
-    assert values["dac"] == pytest.approx(2 * (1.45 + 1.4) * kt * 31 * c["cu"] / c["cs"] ** 2 / OSR)
-    assert values["cc"] == pytest.approx(2.05 ** 2 * 8.5e-10 / OSR)
-    assert values["release"] == pytest.approx(2 * 1.0 * kt * 0.55e-12 / 4e-12 ** 2 / OSR)
-    assert values["amplifier"] == pytest.approx(1.2e-9 / 0.99 ** 2 / OSR)
-    assert values["cmfb"] == pytest.approx(1.7e-11 / 0.99 ** 2 / OSR)
+    assert values["cs"] == pytest.approx(2 * (1.4 + 1.4) * kt / c["cs"] / OSR, rel=1e-6, abs=0)
+    assert values["dac"] == pytest.approx(2 * (1.45 + 1.4) * kt * 31 * c["cu"] / c["cs"] ** 2 / OSR, rel=1e-6, abs=0)
+    assert values["cc"] == pytest.approx(2.05 ** 2 * 8.5e-10 / OSR, rel=1e-6, abs=0)
+    assert values["release"] == pytest.approx(2 * 1.0 * kt * 0.55e-12 / 4e-12 ** 2 / OSR, rel=1e-6, abs=0)
+    assert values["amplifier"] == pytest.approx(1.2e-9 / 0.99 ** 2 / OSR, rel=1e-6, abs=0)
+    assert values["cmfb"] == pytest.approx(1.7e-11 / 0.99 ** 2 / OSR, rel=1e-6, abs=0)
 
 
 def test_cmim_capacitance_against_the_kit_model():
     # 58 x 58 um: 1.5 fF/um2 of area and 40 aF/um of perimeter; ngspice read 5.05528 pF at typ
-    assert devices.cmim_capacitance(58, 58) == pytest.approx(5.05528e-12, rel=1e-5)
-    assert devices.cmim_capacitance(58, 58, "cap_bcs") == pytest.approx(0.9 * 5.046e-12 + 9.28e-15, rel=1e-6)
+    assert devices.cmim_capacitance(58, 58) == pytest.approx(5.05528e-12, rel=1e-5, abs=0)
+    assert devices.cmim_capacitance(58, 58, "cap_bcs") == pytest.approx(0.9 * 5.046e-12 + 9.28e-15, rel=1e-6, abs=0)
     assert devices.cmim_capacitance(58, 58, "cap_wcs") > devices.cmim_capacitance(58, 58)
     with pytest.raises(devices.DeviceError, match="corner"):
         devices.cmim_capacitance(58, 58, "cap_nokit")
@@ -138,16 +130,16 @@ def test_search_meets_the_target_at_every_point():
 
 def test_prediction_at_the_measured_sizes_is_the_measurement():
     m = measured()
-    assert lines.predicted(m, CAPS, CAPS, OSR) == pytest.approx(lines.lines(m, CAPS, OSR))
+    assert lines.predicted(m, CAPS, CAPS, OSR) == pytest.approx(lines.lines(m, CAPS, OSR), rel=1e-6, abs=0)
 
 
 # MEASUREMENT CODE
 def test_noise_is_split_and_weighted():
     split = benches.split_noise(CASES / "noise_small.raw")
     # 5 nV/rtHz over 100 to 300 MHz, above fs/3 where the weight is 1
-    assert split["total"] == pytest.approx(25e-18 * 2e8)
-    assert split["cmfb"] == pytest.approx(9e-18 * 2e8)
-    assert split["rest"] == pytest.approx(16e-18 * 2e8)
+    assert split["total"] == pytest.approx(25e-18 * 2e8, rel=1e-6, abs=0)
+    assert split["cmfb"] == pytest.approx(9e-18 * 2e8, rel=1e-6, abs=0)
+    assert split["rest"] == pytest.approx(16e-18 * 2e8, rel=1e-6, abs=0)
 
 
 def test_cds_weight():
@@ -172,18 +164,18 @@ def test_device_totals_leave_out_sub_sources():
 
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(BenchError, match="not written"):
-        benches.read_raw(tmp_path / "phi1_noise.raw")
+        runner.read_raw(tmp_path / "phi1_noise.raw")
 
 
 def test_garbled_raw_file_fails(tmp_path):
     with pytest.raises(BenchError, match="not a number"):
-        benches.read_raw(CASES / "noise_garbled.raw")
+        runner.read_raw(CASES / "noise_garbled.raw")
     short = tmp_path / "short.raw"
     short.write_text("\n".join((CASES / "noise_small.raw").read_text().splitlines()[:-3]) + "\n")
     with pytest.raises(BenchError, match="numbers"):
-        benches.read_raw(short)
+        runner.read_raw(short)
     with pytest.raises(BenchError, match="ASCII raw"):
-        benches.read_raw(CASES / "loop_garbled.toml")
+        runner.read_raw(CASES / "loop_garbled.toml")
 
 
 def test_noise_that_does_not_add_up_fails(tmp_path):
@@ -242,7 +234,60 @@ def test_probed_netlist_refuses_a_changed_cell(old, new, message):
 
 def test_unfilled_placeholder_fails(tmp_path):
     with pytest.raises(BenchError, match="@CS_W@"):
-        benches.write_deck("ktc.sp", {"@MOS@": "mos_tt"}, tmp_path)
+        runner.write(ktc.DECK.template, {"@MOS@": "mos_tt"}, tmp_path)
+
+
+def switch_point(**excess):
+    """A switch-deck result at tt, 27 C whose every network reads the given F over kT/C (1 when not given)."""
+    kt = lines.BOLTZMANN * lines.kelvin(27.0)
+    c = CAPS.at("cap_typ")
+    switches = {"c_cs": c["cs"], "c_cu": c["cu"], "c_cc": c["cc"]}
+    for key, capacitor in (("in_lo", "cs"), ("in_mid", "cs"), ("in_hi", "cs"), ("vcm", "cs"), ("sum", "cs"),
+                           ("refp", "cu"), ("refn", "cu"), ("rst", "cc")):
+        switches[f"v2_{key}"] = excess.get(key, 1.0) * kt / c[capacitor]
+    return {"point": "tt_27", "temp": 27.0, "cap": "cap_typ", "switches": switches}
+
+
+@pytest.mark.parametrize("worst", ["in_lo", "in_mid", "in_hi"])
+def test_input_switch_is_taken_at_its_worst_level(worst):
+    levels = {"in_lo": 1.2, "in_mid": 1.4, "in_hi": 1.3}
+    levels[worst] = 1.9
+    f = lines.excess(switch_point(**levels))
+    assert f["in"] == pytest.approx(1.9)
+    assert f[worst] == pytest.approx(1.9)
+
+
+@pytest.mark.parametrize("refp, refn", [(1.86, 1.02), (1.02, 1.86)])
+def test_dac1_excess_is_the_mean_of_the_two_references(refp, refn):
+    # half the units on each reference over a zero-mean input: (1.86 + 1.02) / 2 = 1.44
+    f = lines.excess(switch_point(refp=refp, refn=refn))
+    assert f["ref"] == pytest.approx(1.44)
+    assert (f["refp"], f["refn"]) == pytest.approx((refp, refn))
+
+
+def phi1_point(g_scale=1.0, h_scale=1.0):
+    c = CAPS.at("cap_typ")
+    h_in = c["ci"] / c["cs"] * h_scale
+    g = (c["cs"] + 31 * c["cu"] + benches.CP_F) / c["cs"] * g_scale
+    point = switch_point()
+    point["phi1"] = {"h_in": h_in, "h_cc": g * h_in, "h_q": h_in / c["cs"], "core_density_v2hz": 2.6e-17,
+                     "noise": {"rest": 1.2e-9, "cmfb": 1.7e-11}}
+    point["reset"] = {"noise": {"total": 8.5e-10}, "c_release": 0.55e-12}
+    return point
+
+
+@pytest.mark.parametrize("g_scale, h_scale, ok", [
+    (1.029, 1.0, True), (0.971, 1.0, True), (1.031, 1.0, False), (0.969, 1.0, False), (0.5, 1.0, False),
+    (1.0, 0.751, True), (1.0, 0.749, False), (1.0, 1.029, True), (1.0, 1.031, False), (1.0, 0.5, False),
+])
+def test_transfers_are_held_to_their_hand_figures(g_scale, h_scale, ok):
+    # g is (Cs + 31 Cu + Cp) / Cs within 3%; h_in lies between 0.75 and 1.03 times Ci / Cs
+    point = phi1_point(g_scale, h_scale)
+    if ok:
+        assert lines.measured(point, CAPS).g == pytest.approx(point["phi1"]["h_cc"] / point["phi1"]["h_in"])
+    else:
+        with pytest.raises(BenchError, match="g measured|input transfer measured"):
+            lines.measured(point, CAPS)
 
 
 def test_measured_capacitors_must_match_the_kit_formula():
@@ -336,11 +381,11 @@ def test_trnoise_sources_carry_the_budget():
     values = lines.lines(m, CAPS, OSR)
     c = CAPS.at("cap_typ")
     # two halves, two samples a cycle for the switch sources, referred by charge
-    assert 2 * 2 * v["cs"] / OSR == pytest.approx(values["cs"])
-    assert 2 * 2 * v["cu"] * (31 * c["cu"] / c["cs"]) ** 2 / OSR == pytest.approx(values["dac"])
-    assert 2 * 2 * v["cp"] * (benches.CP_F * m.charge_to_input) ** 2 / OSR == pytest.approx(values["release"])
+    assert 2 * 2 * v["cs"] / OSR == pytest.approx(values["cs"], rel=1e-6, abs=0)
+    assert 2 * 2 * v["cu"] * (31 * c["cu"] / c["cs"]) ** 2 / OSR == pytest.approx(values["dac"], rel=1e-6, abs=0)
+    assert 2 * 2 * v["cp"] * (benches.CP_F * m.charge_to_input) ** 2 / OSR == pytest.approx(values["release"], rel=1e-6, abs=0)
     # the core source is white at the measured density: 2 NA^2 NT a half, the halves add
-    assert 2 * 2 * v["core"] * trnoise.CORE_STEP_S == pytest.approx(2.6e-17)
+    assert 2 * 2 * v["core"] * trnoise.CORE_STEP_S == pytest.approx(2.6e-17, rel=1e-6, abs=0)
 
 
 def test_trnoise_include_and_its_silent_copy():
@@ -368,6 +413,96 @@ def test_trnoise_refuses_a_missing_record(tmp_path):
 def test_trnoise_check_refuses_the_reference_seed_and_a_single_run(first_seed, seeds):
     with pytest.raises(BenchError, match="silent reference"):
         trnoise.check("tt_27", seeds=seeds, first_seed=first_seed)
+
+
+def test_each_trnoise_source_has_a_trrandom_twin_of_the_same_density():
+    m = measured()
+    noise = trnoise.sources(trnoise.include(m, CAPS, OSR, "trnoise"))
+    twins = trnoise.sources(trnoise.include(m, CAPS, OSR, "trrandom"))
+    assert sorted(noise) == sorted(twins) and len(noise) == 8
+    for name, (kind, rms, step, _) in noise.items():
+        twin = twins[name]
+        assert kind == "trnoise" and twin[0] == "trrandom"
+        assert trnoise.density(twin[1], twin[2]) == pytest.approx(trnoise.density(rms, step), rel=1e-5, abs=0)
+    # the core pair carries the measured density, half on each side: 2 sigma^2 T a side
+    assert 2 * trnoise.density(*noise["vncorep"][1:3]) == pytest.approx(m.core_density, rel=1e-5, abs=0)
+    with pytest.raises(BenchError, match="unknown source kind"):
+        trnoise.include(m, CAPS, OSR, "trnoise_nokit")
+
+
+def test_trrandom_silent_copy_and_one_source():
+    text = trnoise.include(measured(), CAPS, OSR, "trrandom")
+    assert all(rms == 0 for _, rms, _, _ in trnoise.sources(trnoise.silent(text)).values())
+    core = trnoise.sources(trnoise.silent(text, "core"))
+    assert [name for name, (_, rms, _, _) in core.items() if rms > 0] == ["vncorep", "vncoren"]
+    assert core["vncorep"][2:] == (trnoise.CORE_STEP_S, trnoise.CORE_DELAY_S)
+
+
+@pytest.mark.parametrize("text, value", [("10n", 1e-8), ("2.5e-11", 2.5e-11), ("0.2n", 2e-10), ("1meg", 1e6),
+                                         ("-3m", -3e-3)])
+def test_spice_numbers(text, value):
+    assert trnoise.spice_number(text) == pytest.approx(value, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("text", ["10x", "n", "1e-9n2", ""])
+def test_a_garbled_spice_number_fails(text):
+    with pytest.raises(BenchError, match="not a SPICE number"):
+        trnoise.spice_number(text)
+
+
+def test_a_garbled_source_line_fails():
+    with pytest.raises(BenchError, match="unreadable source line"):
+        trnoise.sources("vncsp csbp bsp dc 0 trrandom(1 1e-08 2e-10 4e-05 0)\n")
+    with pytest.raises(BenchError, match="no source"):
+        trnoise.sources("* nothing\n")
+
+
+def test_committed_sources_clear_every_clock_edge():
+    deck = trnoise.DECK.template.read_text()
+    edges = trnoise.clock_edges(deck)
+    assert 10.0e-9 in [pytest.approx(edge, abs=1e-15) for edge in edges] and trnoise.tran_stop(deck) == pytest.approx(20.5e-9, abs=1e-15)
+    assert trnoise.check_clearance(deck, trnoise.include(measured(), CAPS, OSR, "trrandom"))
+
+
+@pytest.mark.parametrize("setting, value, source", [("CORE_STEP_S", 17e-12, "vncorep"),
+                                                    ("SWITCH_DELAY_S", 0.0, "vncsp")])
+def test_a_source_that_steps_on_a_clock_edge_fails(monkeypatch, setting, value, source):
+    # 17 ps steps land 2 ps before the 10.1 ns edge; undelayed switch sources step on the 10 ns edge
+    monkeypatch.setattr(trnoise, setting, value)
+    if setting == "CORE_STEP_S":
+        monkeypatch.setattr(trnoise, "CORE_DELAY_S", 0.0)
+    with pytest.raises(BenchError, match=f"source {source} steps"):
+        trnoise.check_clearance(trnoise.DECK.template.read_text(), trnoise.include(measured(), CAPS, OSR, "trrandom"))
+
+
+def test_trnoise_sources_are_not_held_to_the_clearance():
+    assert trnoise.check_clearance(trnoise.DECK.template.read_text(), trnoise.include(measured(), CAPS, OSR))
+
+
+def test_scatter_against_a_hand_figure():
+    # squares 1, 1, 9, 9: mean 5, sample std 4.619, over sqrt(4) gives 0.4619; 2 sigma is 10 log10(1.9238)
+    assert trnoise.scatter_db([1.0, -1.0, 3.0, -3.0]) == pytest.approx(2.842, abs=0.001)
+    assert trnoise.scatter_db([2.0, -2.0, 2.0]) == 0.0
+    for errors in ([1.0], [0.0, 0.0], [1.0, float("nan")]):
+        with pytest.raises(BenchError, match="scatter"):
+            trnoise.scatter_db(errors)
+
+
+def test_a_seed_replays_and_another_seed_differs(tmp_path):
+    netlist = ROOT / "build" / "netlist" / "ringamp.spice"
+    assert netlist.exists(), "make netlist first"
+    data = design.load(ROOT / "design" / "integrator1.toml")
+    capacitors = report.from_design(data)
+    point = benches.POINTS[1]
+    values = benches.tokens(point, capacitors, data)
+    probed = benches.probed_netlist(netlist.read_text(), capacitors)
+    sources = trnoise.include(measured(), capacitors, OSR, "trrandom")
+    runs = runner.run_points(lambda item: trnoise.run_seed(tmp_path / item[0], probed, values, sources, item[1]),
+                             [("first", 5), ("again", 5), ("other", 6)], 3)
+    assert not any(isinstance(run, runner.Refused) for run in runs), runs
+    (first, _), (again, _), (other, _) = runs
+    assert again["ci_d"] == first["ci_d"] and again["sum_d"] == first["sum_d"]
+    assert other["ci_d"] != first["ci_d"]
 
 
 def test_input_referred_takes_ci_only():
@@ -433,17 +568,27 @@ def test_budget_command_prints_the_table(capsys):
     assert "tt_27 (uVrms)" in out and "meets the noise row (at most 60 uVrms)" in out
     assert "round 1:" in out and "round 2:" not in out
     for point in benches.POINTS:
-        text = (benches.BUILD / "trnoise" / f"{point[0]}.inc").read_text()
-        assert f"at {point[0]}, written by dufringsizer budget" in text and text.count("trnoise(") == 8
+        for kind in trnoise.KINDS:
+            text = (benches.BUILD / kind / f"{point[0]}.inc").read_text()
+            assert f"at {point[0]}, written by dufringsizer budget" in text and text.count(f"{kind}(") == 8
+
+    # second figures at tt, 27 C: nMOS switches near kT/C, and the transfers by hand from the capacitors
+    record = json.loads((benches.BUILD / "budget.json").read_text())
+    typical = record["measured"]["tt_27"]
+    for key in ("refn", "sum", "reset_switch"):
+        assert typical["f"][key] == pytest.approx(1.0, abs=0.1), key
+    c = Capacitors(**record["capacitors"]).at("cap_typ")
+    assert typical["g"] == pytest.approx((c["cs"] + 31 * c["cu"] + benches.CP_F) / c["cs"], rel=0.01)
+    assert typical["h_in"] == pytest.approx(c["ci"] / c["cs"], rel=0.02)
 
 
 def test_a_figure_missing_from_ngspice_fails(tmp_path):
-    folder = benches.fresh_folder(tmp_path / "run")
+    folder = runner.fresh_folder(tmp_path / "run")
     (folder / "deck.sp").write_text("* one figure only\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n"
                                     "let h_in = v(a)\nprint h_in\n.endc\n.end\n")
-    assert benches.run_deck(folder, "deck.sp", ["h_in"])[0]["h_in"] == pytest.approx(1.0)
+    assert runner.run(folder, "deck.sp", ["h_in"])[0]["h_in"] == pytest.approx(1.0)
     with pytest.raises(BenchError, match="h_cc"):
-        benches.run_deck(folder, "deck.sp", ["h_in", "h_cc"])
+        runner.run(folder, "deck.sp", ["h_in", "h_cc"])
 
 
 def test_figures_need_run_times():

@@ -1,12 +1,14 @@
 * noise budget, second simulation: one reset and one amplify phase with the
-* budget's trnoise sources, at one point and one seed
+* budget's trrandom sources, at one point and one seed
 * ngspice makes no device noise in .tran, so the include file stands for it:
-* a source in series with each Cs, DAC1 and Cp bottom plate, sampled every
-* half period, and a white source at each core input. The switch sources'
-* sample times fall on multiples of 10 ns: the reset and the phi2e switches
-* open at 10 ns and Ci's output side opens at 20 ns. A 0.15 V step on each Cs bottom plate makes
-* the amplifier slew and settle as in the step bench. Switches outside the
-* cell are ideal bench elements.
+* a source in series with each Cs, DAC1 and Cp bottom plate that takes a new
+* value every half period, 0.2 ns after each 10 ns mark, and a white source at
+* each core input. The reset and the phi2e switches open at 10 ns, so the
+* switch sources hold one value through that opening and the next through phi1,
+* and Ci's output side opens at 20 ns. Every edge of the clocks lies on a 50 ps
+* grid, which the core source's steps avoid (see dufringsizer.budget.trnoise).
+* A 0.15 V step on each Cs bottom plate makes the amplifier slew and settle as
+* in the step bench. Switches outside the cell are ideal bench elements.
 .lib cornerMOSlv.lib @MOS@
 .lib cornerRES.lib @RES@
 .lib cornerCAP.lib @CAP@
@@ -54,7 +56,7 @@ cln outn 0 @LOAD@
 
 .control
 set num_threads=1
-set rndseed=@SEED@
+setseed @SEED@
 tran 10p 20.5n
 let vcip = v(cip)-v(sump)
 let vcin = v(cin)-v(sumn)
@@ -63,6 +65,7 @@ meas tran ci_p find vcip at=19.9n
 meas tran ci_n find vcin at=19.9n
 meas tran sum_d find vsum at=19.9n
 let ci_d = ci_p-ci_n
-print ci_d sum_d
+* meas has printed sum_d, and each figure must appear once in the log
+print ci_d
 .endc
 .end

@@ -7,7 +7,7 @@ The table follows the Noise budget section of the architecture.
 import math
 from dataclasses import dataclass
 
-from dufringsizer.budget.benches import BenchError
+from dufringsizer.budget.benches import CP_F, BenchError
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -108,13 +108,35 @@ class Measured:
     core_density: float  # V^2/Hz, phi1 noise referred to the differential core input, white region
 
 
+# g is a ratio of capacitors whatever the loop gain. h_in is Ci/Cs times
+# T/(1 + T) of the rest-point loop at the reference frequency, so it lies a
+# little under Ci/Cs; under 0.75 of it the loop gain there would be below 3.
+G_TOLERANCE = 0.03
+H_IN_RANGE = (0.75, 1.03)
+
+
+def check_transfers(point_name, g, h_in, c):
+    """The phi1 deck's transfers against their hand figures from the capacitors c of the point's corner."""
+    hand_g = (c["cs"] + DAC1_UNITS * c["cu"] + CP_F) / c["cs"]
+    if abs(g / hand_g - 1) > G_TOLERANCE:
+        raise BenchError(f"{point_name}: g measured {g:.4f} against (Cs + 31 Cu + Cp) / Cs = {hand_g:.4f}, "
+                         f"more than {G_TOLERANCE:.0%} apart")
+    hand_h = c["ci"] / c["cs"]
+    low, high = H_IN_RANGE
+    if not low * hand_h <= h_in <= high * hand_h:
+        raise BenchError(f"{point_name}: the input transfer measured {h_in:.4f} against Ci / Cs = {hand_h:.4f}, "
+                         f"outside {low:g} to {high:g} times it")
+
+
 def measured(point, capacitors):
-    check_capacitors(point, capacitors)
+    c = check_capacitors(point, capacitors)
     phi1, reset = point["phi1"], point["reset"]
     h_in = _positive("h_in", phi1["h_in"])
+    g = _positive("h_cc", phi1["h_cc"]) / h_in
+    check_transfers(point["point"], g, h_in, c)
     return Measured(
         point=point["point"], temp=point["temp"], cap=point["cap"], f=excess(point),
-        g=_positive("h_cc", phi1["h_cc"]) / h_in, h_in=h_in,
+        g=g, h_in=h_in,
         charge_to_input=_positive("h_q", phi1["h_q"]) / h_in,
         cc_sample=_positive("reset noise", reset["noise"]["total"]),
         release_capacitance=_positive("c_release", reset["c_release"]),
