@@ -1,6 +1,11 @@
+from pathlib import Path
+
 import pytest
 
-from dufringsizer.devices import DeviceError, check_lv, mos_fingers
+from dufringsizer import runner
+from dufringsizer.devices import DeviceError, check_lv, cmim_capacitance, cmim_square, mos_fingers
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_fingers_of_at_most_five_um():
@@ -63,3 +68,26 @@ def test_garbled_width_fails(value):
 def test_garbled_length_fails(value):
     with pytest.raises(DeviceError):
         mos_fingers(4.0, value)
+
+
+# CAP_CMIM
+@pytest.mark.parametrize("corner", ["cap_bcs", "cap_wcs"])
+def test_cmim_formula_matches_the_kit_model_on_a_small_square(tmp_path, corner):
+    folder = runner.fresh_folder(tmp_path / "run")
+    runner.write(CASES / "cmim_ac.sp", {"@CAP@": corner, "@W@": 7, "@L@": 7}, folder)
+    figures, _ = runner.run(folder, "cmim_ac.sp", ["c_cmim"])
+    # The perimeter is 1.5% of a 7 um square, so 0.01% shows its sign. abs=0 is needed because
+    # approx's default floor of 1e-12 would pass any femtofarad figure.
+    assert figures["c_cmim"] == pytest.approx(cmim_capacitance(7, 7, corner), rel=1e-4, abs=0)
+
+
+def test_cmim_square_takes_the_largest_side_and_refuses_the_next():
+    assert cmim_square(cmim_capacitance(75.0, 75.0)) == 75.0
+    with pytest.raises(DeviceError, match="side of 75.005 um, outside 7 to 75 um"):
+        cmim_square(cmim_capacitance(75.005, 75.005))
+
+
+def test_cmim_square_takes_the_smallest_side_and_refuses_the_next():
+    assert cmim_square(cmim_capacitance(7.0, 7.0)) == 7.0
+    with pytest.raises(DeviceError, match="side of 6.995 um, outside 7 to 75 um"):
+        cmim_square(cmim_capacitance(6.995, 6.995))

@@ -45,9 +45,10 @@ def test_tone_too_close_to_dc_or_band_edge(bin_):
         spectrum.in_band(tone(bin_, 0.5), bin_, 16)
 
 
-def test_tone_just_inside_the_limits():
+def test_tone_whose_lobe_reaches_the_limits_is_accepted():
+    # at OSR 16 the band ends at bin 512
     assert spectrum.in_band(tone(17, 0.5) + tone(501, 1e-6), 17, 16)["sndr_db"] > 100
-    assert spectrum.in_band(tone(503, 0.5) + tone(301, 1e-6), 503, 16)["sndr_db"] > 100
+    assert spectrum.in_band(tone(504, 0.5) + tone(301, 1e-6), 504, 16)["sndr_db"] > 100
 
 
 @pytest.mark.parametrize("record, message", [
