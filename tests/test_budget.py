@@ -395,9 +395,9 @@ def test_trnoise_include_and_its_silent_copy():
     assert "vncsp csbp bsp dc 0 trnoise(" in text and "vncoren ccn an dc 0 trnoise(" in text
     assert text.count(" 1e-08 0 0)") == 6 and text.count(f" {trnoise.CORE_STEP_S:g} 0 0)") == 2
     quiet = trnoise.silent(text)
-    assert quiet.count("trnoise(0 ") == 8
+    assert "trnoise(" not in quiet and "\nvncsp csbp bsp dc 0\n" in quiet
     core_only = trnoise.silent(text, "core")
-    assert core_only.count("trnoise(0 ") == 6 and "vncorep ccp ap dc 0 trnoise(0 " not in core_only
+    assert core_only.count("trnoise(") == 2 and "\nvncorep ccp ap dc 0 trnoise(" in core_only
 
 
 def test_trnoise_refuses_a_missing_record(tmp_path):
@@ -432,7 +432,8 @@ def test_each_trnoise_source_has_a_trrandom_twin_of_the_same_density():
 
 def test_trrandom_silent_copy_and_one_source():
     text = trnoise.include(measured(), CAPS, OSR, "trrandom")
-    assert all(rms == 0 for _, rms, _, _ in trnoise.sources(trnoise.silent(text)).values())
+    quiet = trnoise.sources(trnoise.silent(text))
+    assert len(quiet) == 8 and all(kind == "silent" and rms == 0 for kind, rms, _, _ in quiet.values())
     core = trnoise.sources(trnoise.silent(text, "core"))
     assert [name for name, (_, rms, _, _) in core.items() if rms > 0] == ["vncorep", "vncoren"]
     assert core["vncorep"][2:] == (trnoise.CORE_STEP_S, trnoise.CORE_DELAY_S)

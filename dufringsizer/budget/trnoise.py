@@ -107,6 +107,7 @@ def include(m, capacitors, osr, kind="trnoise"):
 SOURCES = {"cs": ("vncs", ("cs",)), "cu": ("vncu", ("dac",)), "cp": ("vncp", ("release",)),
            "core": ("vncore", ("cc", "amplifier", "cmfb"))}
 
+SILENT = re.compile(r"^(\w+) \w+ \w+ dc 0$")
 TRNOISE = re.compile(r"^(\w+) .* trnoise\((\S+) (\S+) 0 0\)$")
 TRRANDOM = re.compile(r"^(\w+) .* trrandom\(2 (\S+) (\S+) (\S+) 0\)$")
 
@@ -121,13 +122,15 @@ def spice_number(text):
 
 
 def sources(text):
-    """The white sources of an include: name -> (kind, rms, step, delay)."""
+    """The white sources of an include: name -> (kind, rms, step, delay); a silent one has no step."""
     found = {}
     for line in text.splitlines():
         if not line.strip() or line.startswith("*"):
             continue
-        trnoise, trrandom = TRNOISE.match(line), TRRANDOM.match(line)
-        if trnoise:
+        trnoise, trrandom, quiet = TRNOISE.match(line), TRRANDOM.match(line), SILENT.match(line)
+        if quiet:
+            found[quiet.group(1)] = ("silent", 0.0, None, None)
+        elif trnoise:
             found[trnoise.group(1)] = ("trnoise", spice_number(trnoise.group(2)), spice_number(trnoise.group(3)), 0.0)
         elif trrandom:
             found[trrandom.group(1)] = ("trrandom", spice_number(trrandom.group(4)),
@@ -145,13 +148,18 @@ def density(rms, step):
 
 
 def silent(text, keep=None):
-    """The same include with every source at zero but keep (a key of SOURCES), for reference and one-source runs."""
+    """The same include with every source at 0 V but keep (a key of SOURCES), for reference and one-source runs.
+
+    A silent source is written as plain dc 0, not as a random source of zero
+    rms: the zero-rms trrandom still steps every 25 ps, and two one-source
+    runs of 129 stopped with "timestep too small" where it stepped just after
+    the first step of the active switch source.
+    """
     prefix = SOURCES[keep][0] if keep else None
     quiet = []
     for line in text.splitlines():
         if not (prefix and line.startswith(prefix)):
-            line = re.sub(r"trnoise\(\S+ ", "trnoise(0 ", line)
-            line = re.sub(r"trrandom\((\S+) (\S+) (\S+) \S+ ", r"trrandom(\1 \2 \3 0 ", line)
+            line = re.sub(r" (trnoise|trrandom)\([^)]*\)$", "", line)
         quiet.append(line)
     return "\n".join(quiet) + "\n"
 
