@@ -70,8 +70,15 @@ budget: netlist
 ktc-check: venv
 	$(PYTHON) -m dufringsizer.budget.ktc
 
+# A check outside its tolerance exits 1 with its figure recorded, and one that cannot run exits 2,
+# so only the second stops the target.
 budget-trnoise: netlist
-	$(PYTHON) -m dufringsizer.budget.trnoise --points tt_27 ss_125
+	rm -f build/budget/trnoise_*.json
+	$(PYTHON) -m dufringsizer.budget.trnoise --points tt_27 ss_125 --seeds 256 || test $$? -eq 1
+	$(PYTHON) -m dufringsizer.budget.trnoise --points tt_27 --seeds 256 --first-seed 257 || test $$? -eq 1
+	for source in cs cu cp core; do \
+	  $(PYTHON) -m dufringsizer.budget.trnoise --points tt_27 --seeds 128 --only $$source || test $$? -eq 1 || exit 1; \
+	done
 
 budget-report: venv
 	$(PYTHON) -m dufringsizer.budget.figures

@@ -185,3 +185,44 @@ that held for the plan is listed.
        with phi1 and selects vcm in phi2.
      - Not built yet. The rule is in the pending reason of the first
        integrator's sizing row.
+
+Review after the noise budget
+-----------------------------
+
+The noise budget's transient check and later probes of clocked operation led
+to a further review of the plan. The rows below are those that the deck runner
+and the seeded sources settle. The rows on the reset loop, the noise row's
+figure, the step reference, the scatter margin and the noise remedy (K1 and
+N1 to N4) come with the clocked-operation work and are not listed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K2
+     - The budget's transient deck, run twice with seed 1, gave two
+       different Ci values. trnoise does not repeat from ``.options seed``
+       or ``setseed`` in this ngspice, so a trnoise figure cannot be replayed.
+     - high
+     - Every random source of a bench that makes a figure is trrandom,
+       seeded with ``setseed``. The budget writes the trnoise sources beside
+       trrandom twins of the same density, and the transient check runs the
+       twins. Their steps are placed off the clock edges, which a step a few
+       picoseconds early stops with "timestep too small".
+     - tests/test_budget.py: test_a_seed_replays_and_another_seed_differs
+       (the transient deck with one seed twice and a second seed),
+       test_each_trnoise_source_has_a_trrandom_twin_of_the_same_density,
+       test_a_source_that_steps_on_a_clock_edge_fails. The transient figures
+       of the noise budget notes were rerun with the twins.
+   * - N5
+     - The requirements ask the tool to write trnoise sources, which do not
+       repeat, so a gating bench that used them would read a new figure at
+       each landing.
+     - medium
+     - As K2. The README states the substitution.
+     - As K2.

@@ -42,7 +42,7 @@ DECKS = {
         "vth_mp3_p", "ro3_p_kohm", "i1_n_ua", "i2_n_ua", "vgs_mn3_n", "vsg_mp3_n", "out_p", "out_n"), 0.5),
     "step": runner.Deck(BENCHES / "ringamp_step.sp", (
         "vd_9ns", "vd_end", "error_mv", "overshoot_mv", "tail_pp_mv", "amplify_rest_ua"), 19.0),
-    "cycle": runner.Deck(BENCHES / "ringamp_cycle.sp", ("cycle_supply_ua", "peak_supply_ua"), 8.0),
+    "cycle": runner.Deck(BENCHES / "ringamp_cycle.sp", ("cycle_supply_ua", "peak_supply_ua"), 9.7),
 }
 CM_DRIFT = runner.Deck(BENCHES / "ringamp_cm_drift.sp", (
     "drift_10_mv", "drift_40_mv", "error_40_mv", "residue_40_mv", "core_error_40_mv"), 130.0)

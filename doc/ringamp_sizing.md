@@ -52,30 +52,32 @@ The 10 and 40 segment rows are the r_s.segments variants below, the 20 segment r
 
 ## Testbenches
 
-The decks are in benches/sizing/ and run with the kit's corner libraries (cornerMOSlv, cornerRES, cornerCAP) on the netlist that xschem writes from xschem/ringamp.sch. Each run has its own folder under build/sizing/, one thread and the kit's .spiceinit.
+The decks are in benches/sizing/ and run with the kit's corner libraries (cornerMOSlv, cornerRES, cornerCAP) on the netlist that xschem writes from xschem/ringamp.sch. dufringsizer.runner writes each deck from its template, runs it in its own folder under build/sizing/ with one thread and the kit's .spiceinit, and reads its figures from the log. A figure must be printed exactly once, so a log that holds a stale and a fresh print of the same name is refused.
 
 - ringamp_reset.sp holds both summing nodes at 0.6 V with phir high, so each core sits in unity feedback through its reset switch. It reports the stage currents, the stage 3 gate voltages against the model thresholds, the stage 3 rest output resistance and the supply current.
 - ringamp_step.sp starts from that reset state. The reset switch opens at 1.0 ns, the summing nodes are released at 1.2 ns and Φ1 starts at 1.5 ns. Each half has ideal capacitors: Cs = 4 pF from a source that steps by 0.15 V, Ci = 4 pF, 31 Cu = 4 pF to vcm, 0.3 pF of parasitic at the summing node and 1 pF of load at the output. The differential output steps by 0.3 V. The error is taken 9 ns after the Φ1 edge against the value 200 ns after it. The settling time is the time after the Φ1 edge from which the differential output stays within 1 mV of the last sample of the run, 200.5 ns after the edge.
-- ringamp_cycle.sp runs three reset and amplify cycles at 50 MS/s with the same step in every Φ1, and averages the supply current over the third cycle.
+- ringamp_cycle.sp runs three reset and amplify cycles at 50 MS/s with the same step in every Φ1, and averages the supply current over the third cycle, 41 to 61 ns.
 
-The capacitors and the input step of the step and cycle decks are written into them by `dufringsizer.ringamp` from one table (`STEP_BENCH`), which also gives the 0.3 V step and the feedback factor of 4 / 12.3 that the gain estimate uses. The gain estimate is the open-loop gain that the long-phase output implies at that feedback factor (0.2981 V leaves 1.9 mV, so A = 0.2981 / (0.0019 × 0.3252) = 482, or 53.7 dB). It is not the loop-probe figure of the specification, which needs its own bench.
+The capacitors and the input step of the step, cycle and drift decks are written into them by `dufringsizer.ringamp` from one table (`STEP_BENCH`), which also gives the 0.3 V step and the feedback factor of 4 / 12.3 that the gain estimate uses. The gain estimate is the open-loop gain that the long-phase output implies at that feedback factor (0.2981 V leaves 1.9 mV, so A = 0.2981 / (0.0019 × 0.3252) = 482, or 53.7 dB). It is not the loop-probe figure of the specification, which needs its own bench.
 
-A point is refused, rather than tabulated, in the cases below, and a refused point stops the run with its reason and writes no results:
+Every figure that the table takes from a deck is read a second time from the waveform that the same deck writes (step.txt and cycle.txt, with v(phi1) in each). The Φ1 edge is found in that waveform, as the start of the linear ramp through its 10% and 90% crossings. The error is recomputed 9 ns after the edge against the output 200 ns after it, the rest current of the amplify phase 200 ns after it, and the tail over 100 to 200 ns after it. The cycle current is averaged again over its window, which must span whole Φ1 periods of the waveform. A deck whose measurement times have moved off the edge therefore fails its point. The error must agree within 0.01 mV and 0.1%, the currents within 0.01 uA and 0.1%, and the tail within 0.01 mV and 1%.
+
+A point is refused, rather than tabulated, in the cases below. The other points still run, and the table and build/sizing/results.json carry the refused point with its reason, but the run exits with an error:
 
 - the differential output over the last third of the run (the middle of its range, about which a limit cycle swings) is not within 10% of the 0.3 V step, so a dead or stuck amplifier cannot read 0 ns and 0 mV;
-- ngspice prints a figure that is not a finite number, or a figure is missing;
-- the peak-to-peak of the differential tail in the waveform file disagrees with the deck's own measurement;
-- the schematic disagrees with the design file (see below).
+- ngspice prints a figure that is not a finite number, prints a name twice, reports trouble (a singular matrix, a time step too small, gmin stepping), exits with an error, or leaves a figure out;
+- a figure of the deck disagrees with its second reading from the waveform;
+- ngspice runs more than 50 times its recorded seconds (at least 120 s), so it is taken as hung and stopped. This guard only catches a hang, because every run is limited by its count of points and cycles.
 
 A limit cycle is read over the last 100 ns on the differential output, the common mode and each output. The waveform is cut into monotonic moves of at least 1 mV, and three or more moves mark a limit cycle. A creep towards the final value makes one move and a single overshoot two, so neither counts. The moves are counted again with the straight-line fit of the tail taken out, so that an oscillation riding on a steady creep is seen, and there five or more mark a limit cycle, because the fit bends a lone overshoot into as many as four. An oscillation slower than the 100 ns window (a period above about 70 ns) is not told from a creep, and a tail that wanders by several millivolts without oscillating is not marked; both show in the settling time instead. The differential peak-to-peak alone cannot see a common-mode oscillation, and it would call the end of a slow creep an oscillation (one probe at ff, res wcs, 125 C read 1.26 mV of creep in the tail).
 
-Before any run the schematic is checked against the design file twice. Every attribute of every device instance must equal the one the design implies (the rppd bend count b among them, which the kit's LVS setup drops), and no instance may be extra or missing. After xschem has written the netlist, every instance line is compared with the netlist that the design implies, nets, model and every parameter.
+Before any run the schematic is checked against the design file twice. Every attribute of every device instance must equal the one the design implies (the rppd bend count b among them, which the kit's LVS setup drops), and no instance may be extra or missing. After xschem has written the netlist, every instance line is compared with the netlist that the design implies, nets, model and every parameter. A schematic that disagrees stops the run before any point starts.
 
 ## Results
 
 ![Differential output against its value at 200 ns after the phi1 edge, at the eleven points](ringamp_step.png)
 
-Made by `.venv/bin/python -m dufringsizer.ringamp` (11 points in 94 s with 3 workers), and the plot by `make sizing-figure` from the same run. The crossed point ss, res bcs, -40 C rings down for about 45 ns, its period growing from 3.9 to 7 ns as the swing shrinks, and its 9 ns error of +5.3 mV is one sample of that ringing. By 100 ns it is quiet (0.01 mV of tail), so it is not a limit cycle. Currents and voltages are those of the p half, and the n half reads the same in the reset state.
+Made by `make sizing` (`.venv/bin/python -m dufringsizer.ringamp`, run of 2026-12-20 after the deck runner was shared, 11 points in 103 s with 3 workers, every figure read a second time from its waveform), and the plot by `make sizing-figure` from the same run. The table is the same, figure for figure, as the run before that change. The crossed point ss, res bcs, -40 C rings down for about 45 ns, its period growing from 3.9 to 7 ns as the swing shrinks, and its 9 ns error of +5.3 mV is one sample of that ringing. By 100 ns it is quiet (0.01 mV of tail), so it is not a limit cycle. Currents and voltages are those of the p half, and the n half reads the same in the reset state.
 
 | Point | MOS, res, cap, temp | I1 (uA) | I2 (uA) | I3 (uA) | MN3 Vgs / Vth (V) | MP3 Vsg / Vth (V) | ro3 (kOhm) | Error at 9 ns (mV) | Settled to 1 mV (ns) | Tail p-p, diff / cm (mV) | Static pair (uA) | Cycle pair (uA) | Long-phase output (V) | Gain estimate (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -98,6 +100,7 @@ Both stage 3 gates sit below threshold at every point, by 0.09 to 0.20 V, and no
 - The settling error at 9 ns is above 1 mV at 10 of the 11 points. Only ss, 125 C meets it (-0.37 mV), and tt, 27 C reads -1.67 mV. The worst is +19.8 mV at ss, wcs, -40 C. There each output slews at up to 60 mV/ns, the differential output overshoots by 53 mV while stage 1 recovers from saturation, and then it rests inside the dead zone and creeps back within 25 ns. At the ff points the overshoot is smaller, but the deeper dead zone makes the creep slower (up to 49 ns). The crossed ss point does not creep but rings down, and takes 50 ns.
 - The gain estimate is below the 55 dB row at all three tt points and at every ff point, down to 41.3 dB at ff, res wcs, 125 C. The deep dead zone at ff leaves stage 3 with little transconductance against R_S.
 - Both misses trade against the crossed point ss, res bcs, -40 C. A shorter R_OS (36 um) brings the three ff points within 1.5 mV and the gain estimate of the five points that settle above 51 dB, but it limit-cycles at the crossed ss point with 38.7 mV peak to peak.
+- Every bench here starts Φ1 from a DC reset. The architecture's section on clocked operation records that this cell's reset loop limit-cycles after a full-scale Φ1, so each Φ1 of a clocked run carries memory of the last one. These figures are therefore not those of the integrator in use. The clocked benches, which start after a full cycle with the opposite step, are not built yet.
 
 ## Variants
 
@@ -124,7 +127,7 @@ The common-mode feedback must hold the output common mode of the integrator, who
 | 4 fC | -1.43 | -1.43 | -18.1 | +0.45 | +0.33 |
 | 40 fC | -101.7 | -310.5 | -336.5 | +4.09 | +4.68 |
 
-Made by `make cm-drift` (three transients in 126 s on one thread, on a machine shared with the variant runs).
+Made by `make cm-drift` (`.venv/bin/python -m dufringsizer.ringamp --cm-drift`, run of 2026-12-20, three transients side by side in 51 s, one thread and one folder each). The figures are those of the run before the deck took its capacitors from `STEP_BENCH`, whose values are the same.
 
 - Without injection the output common mode starts 16.9 mV below vcm, because Ci starts with the charge of the reset level, and 40 periods hardly move it. The resistive feedback corrects about 0.2% a period, so start-up takes hundreds of periods.
 - 40 fC a period walks the output common mode by about 10 mV a period at first, as 40 fC on 4 pF predicts, and it is still moving after 40 periods.
@@ -149,5 +152,6 @@ Made by `.venv/bin/python -m dufringsizer.ringamp --points tt_27 ss_m40 ff_125 -
     .venv/bin/python -m dufringsizer.schematic --check     # compare only
     .venv/bin/python -m dufringsizer.ringamp               # all 11 points, table above
     .venv/bin/python -m dufringsizer.ringamp --load 0 --name noload   # another output load, in pF
+    .venv/bin/python -m dufringsizer.ringamp --cm-drift              # common-mode drift bench, tt 27 C
 
-A step run takes 9 to 19 s on one thread, a cycle run 4 to 8 s and a reset run under 0.5 s.
+A step run takes 9 to 19 s on one thread, a cycle run 4 to 10 s and a reset run under 0.5 s.
