@@ -30,8 +30,10 @@ First review
        lines against the hand formulas (test_lines_follow_the_plan_formulas,
        test_ktc_of_one_picofarad_at_300_kelvin). The C_C line comes from .noise
        of the reset configuration through the measured g, the release line
-       from the measured release capacitance. The trnoise transient reads
-       +3.1 dB at tt, 27 C and +2.8 dB at ss, 125 C over the budget, from the
+       from the measured release capacitance, which
+       tests/test_budget_release.py compares with a charge step and a hand
+       figure. The seeded transient with the trrandom sources reads +3.3 to
+       +4.3 dB at tt, 27 C and +3.5 dB at ss, 125 C over the budget, from the
        ring amplifier's own noise, so the amplifier line stays on
        signoff/pending; the noise row comes with the noise bench (pending).
    * - R2
