@@ -252,7 +252,7 @@ def run_point(point, netlist=NETLIST, build=BUILD, load_pf=LOAD_PF):
     try:
         cycle = cycle_figures(folder / "cycle.txt")
         for key in ("cycle_supply_ua", "peak_supply_ua"):
-            runner.agree(f"{key}", result[key], cycle[key], 0.01, 0.001)
+            runner.agree(key, result[key], cycle[key], 0.01, 0.001)
     except BenchError as error:
         raise BenchError(f"{point[0]} cycle: {error}") from None
     return result
