@@ -87,12 +87,6 @@ def read_waveform(path, names):
     return time_s * 1e9, dict(zip(names, vectors))
 
 
-def read_step(path):
-    """Time (ns) and the two outputs (V) of the step bench's waveform file."""
-    time_ns, vectors = read_waveform(path, STEP_VECTORS)
-    return time_ns, vectors["outp"], vectors["outn"]
-
-
 def crossing(time_ns, values, level, index):
     """Time at which values cross level between samples index - 1 and index, by linear interpolation."""
     t0, t1, v0, v1 = time_ns[index - 1], time_ns[index], values[index - 1], values[index]
@@ -115,10 +109,15 @@ def rising_edges(time_ns, clock, high=1.2):
     return edges
 
 
+def step_waveform(path):
+    """Time (ns), the vectors and the phi1 edge (ns) of the step deck's waveform file."""
+    time_ns, vectors = read_waveform(path, STEP_VECTORS)
+    return time_ns, vectors, rising_edges(time_ns, vectors["phi1"])[0]
+
+
 def step_figures(path):
     """Second reading of the step deck's figures from its waveform, timed from the phi1 edge found in it."""
-    time_ns, vectors = read_waveform(path, STEP_VECTORS)
-    edge = rising_edges(time_ns, vectors["phi1"])[0]
+    time_ns, vectors, edge = step_waveform(path)
     if time_ns[-1] < edge + END_AFTER_NS:
         raise BenchError(f"{path} ends before {END_AFTER_NS:g} ns after the phi1 edge")
     differential = vectors["outp"] - vectors["outn"]
@@ -161,8 +160,7 @@ def step_level(time_ns, differential, edge_ns):
 
 def settle_time_ns(path, band_mv=SETTLE_BAND_MV):
     """Time from the phi1 edge at which the differential output enters the band about its last value for good."""
-    time_ns, vectors = read_waveform(path, STEP_VECTORS)
-    edge = rising_edges(time_ns, vectors["phi1"])[0]
+    time_ns, vectors, edge = step_waveform(path)
     differential = vectors["outp"] - vectors["outn"]
     confirm_step(step_level(time_ns, differential, edge))
     outside = numpy.nonzero(numpy.abs(differential - differential[-1]) * 1e3 > band_mv)[0]
@@ -190,9 +188,8 @@ def tail(path, swing_mv=LIMIT_CYCLE_MV):
     Legs are also counted with the straight-line fit taken out, so that an oscillation riding on a
     steady creep still counts. The fit bends a lone overshoot into more moves, hence the higher count.
     """
-    time_ns, vectors = read_waveform(path, STEP_VECTORS)
+    time_ns, vectors, edge = step_waveform(path)
     outp, outn = vectors["outp"], vectors["outn"]
-    edge = rising_edges(time_ns, vectors["phi1"])[0]
     start, stop = edge + TAIL_AFTER_NS[0], edge + TAIL_AFTER_NS[1]
     window = (time_ns >= start) & (time_ns <= stop)
     if window.sum() < 10 or time_ns[-1] < stop:
@@ -219,10 +216,6 @@ def values(point, load_pf=LOAD_PF):
             "@NETLIST@": "ringamp.spice", "@CS@": f"{bench['cs']:g}p", "@CU@": f"{bench['cu']:g}p",
             "@CP@": f"{bench['cp']:g}p", "@CI@": f"{bench['ci']:g}p",
             "@VIN_P@": f"{VCM_V - bench['input_step']:g}", "@VIN_N@": f"{VCM_V + bench['input_step']:g}"}
-
-
-def write_deck(deck, point, folder, load_pf=LOAD_PF):
-    return runner.write(deck.template, values(point, load_pf), folder)
 
 
 def run_point(point, netlist=NETLIST, build=BUILD, load_pf=LOAD_PF):

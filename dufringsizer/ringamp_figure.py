@@ -19,8 +19,7 @@ def steps(build, points=ringamp.POINTS):
     """Time after the phi1 edge (ns) and the differential error against the last value (mV) of each point."""
     result = {}
     for point in points:
-        time_ns, vectors = ringamp.read_waveform(Path(build) / point[0] / "step.txt", ringamp.STEP_VECTORS)
-        edge = ringamp.rising_edges(time_ns, vectors["phi1"])[0]
+        time_ns, vectors, edge = ringamp.step_waveform(Path(build) / point[0] / "step.txt")
         differential = vectors["outp"] - vectors["outn"]
         ringamp.confirm_step(ringamp.step_level(time_ns, differential, edge))
         result[point[0]] = (time_ns - edge, (differential - differential[-1]) * 1e3)

@@ -416,7 +416,7 @@ def test_bench_network_comes_from_one_place(deck, tmp_path):
 
 
 def test_step_deck_applies_the_expected_step(tmp_path):
-    ringamp.write_deck(ringamp.DECKS["step"], ringamp.POINTS[1], tmp_path)
+    runner.write(ringamp.DECKS["step"].template, ringamp.values(ringamp.POINTS[1]), tmp_path)
     values, levels = bench_network((tmp_path / "ringamp_step.sp").read_text())
     assert sorted(levels) == pytest.approx([0.45, 0.75])
     assert (levels[1] - levels[0]) * values["cs"] / values["ci"] == pytest.approx(ringamp.STEP_V)
@@ -460,14 +460,14 @@ def test_sizing_refuses_a_schematic_older_than_the_design(tmp_path, monkeypatch,
 # OUTPUT LOAD
 def test_load_is_written_into_the_step_deck(tmp_path):
     point = ringamp.POINTS[1]
-    ringamp.write_deck(ringamp.DECKS["step"], point, tmp_path, 2.5)
+    runner.write(ringamp.DECKS["step"].template, ringamp.values(point, 2.5), tmp_path)
     text = (tmp_path / "ringamp_step.sp").read_text()
     assert "clp outp 0 2.5p" in text
     assert "cln outn 0 2.5p" in text
 
 
 def test_default_load_is_one_picofarad(tmp_path):
-    ringamp.write_deck(ringamp.DECKS["cycle"], ringamp.POINTS[1], tmp_path)
+    runner.write(ringamp.DECKS["cycle"].template, ringamp.values(ringamp.POINTS[1]), tmp_path)
     assert "clp outp 0 1p" in (tmp_path / "ringamp_cycle.sp").read_text()
 
 
