@@ -94,3 +94,19 @@ def cmim_square(capacitance):
         raise DeviceError(f"a square cap_cmim of {capacitance * 1e12:.3f} pF needs a side of {side:.3f} um, "
                           f"outside {low:g} to {high:g} um")
     return round(side, 3)
+
+
+# RPPD
+# The kit's rppd at res_typ: 260 Ohm a square of the effective width (w + 6 nm) and
+# 70 Ohm at each head (rzspec / w at w = 0.5 um, so 35 Ohm um over w). At tt, 27 C
+# ngspice reads an 80-segment chain of 0.5 x 50 um 1.2% below this.
+RPPD_SHEET_OHM = 260.0
+RPPD_WIDTH_BIAS_UM = 0.006
+RPPD_HEAD_OHM_UM = 35.0
+
+
+def rppd_ohm(w, l):
+    """Resistance in Ohm of one straight rppd segment of w by l um at res_typ."""
+    w = _number("rppd w", w)
+    l = _number("rppd l", l)
+    return RPPD_SHEET_OHM * l / (w + RPPD_WIDTH_BIAS_UM) + 2 * RPPD_HEAD_OHM_UM / w

@@ -33,10 +33,15 @@ class BenchError(RuntimeError):
 
 @dataclass(frozen=True)
 class Deck:
-    """A deck template, the figures its log must print once each, and its recorded seconds on one thread."""
+    """A deck template, the figures its log must print once each, and its recorded seconds on one thread.
+
+    also_refuse names log messages that fail this deck beyond FAILURES, such as the
+    gmin-stepping notes of an operating point that should converge directly.
+    """
     template: Path
     figures: tuple
     seconds: float
+    also_refuse: tuple = ()
 
     @property
     def name(self):
@@ -82,10 +87,10 @@ def fresh_folder(folder):
 
 
 # LOGS
-def parse_figures(text, names):
+def parse_figures(text, names, failures=FAILURES):
     """Figures printed as 'name = value'; each must be printed once, and every name asked for must be there."""
     for line in text.splitlines():
-        if any(marker in line.lower() for marker in FAILURES):
+        if any(marker in line.lower() for marker in failures):
             raise BenchError(f"ngspice reported: {line.strip()}")
     figures = {}
     for line in text.splitlines():
@@ -109,7 +114,7 @@ def parse_figures(text, names):
 
 
 # RUNS
-def run(folder, deck_name, names, guard_s=GUARD_LEAST_S):
+def run(folder, deck_name, names, guard_s=GUARD_LEAST_S, failures=FAILURES):
     """ngspice on one deck in its folder with one thread: (figures, seconds). The log is kept beside the deck."""
     folder = Path(folder)
     where = f"{folder.name} {deck_name}"
@@ -133,7 +138,7 @@ def run(folder, deck_name, names, guard_s=GUARD_LEAST_S):
     if process.returncode != 0:
         raise BenchError(f"{where}: ngspice exited with {process.returncode}")
     try:
-        figures = parse_figures(log, names)
+        figures = parse_figures(log, names, failures)
     except BenchError as error:
         raise BenchError(f"{where}: {error}") from None
     return figures, seconds
@@ -142,7 +147,7 @@ def run(folder, deck_name, names, guard_s=GUARD_LEAST_S):
 def run_deck(deck, values, folder):
     """Write one Deck into folder and run it."""
     write(deck.template, values, folder)
-    return run(folder, deck.name, deck.figures, deck.guard_s)
+    return run(folder, deck.name, deck.figures, deck.guard_s, FAILURES + deck.also_refuse)
 
 
 @dataclass(frozen=True)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from dufringsizer import runner
+from dufringsizer import devices, runner
 from dufringsizer.devices import DeviceError, check_lv, cmim_capacitance, cmim_square, mos_fingers
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -91,3 +91,16 @@ def test_cmim_square_takes_the_smallest_side_and_refuses_the_next():
     assert cmim_square(cmim_capacitance(7.0, 7.0)) == 7.0
     with pytest.raises(DeviceError, match="side of 6.995 um, outside 7 to 75 um"):
         cmim_square(cmim_capacitance(6.995, 6.995))
+
+
+def test_rppd_resistance_by_hand():
+    # 260 Ohm a square of 50 / 0.506 squares, and 2 x 35 Ohm um / 0.5 um of heads: 25691 + 140 Ohm
+    assert devices.rppd_ohm(0.5, 50.0) == pytest.approx(25831, rel=1e-4)
+    assert devices.rppd_ohm(0.5, 48.0) == pytest.approx(24804, rel=1e-4)
+    assert devices.rppd_ohm(1.0, 50.0) < devices.rppd_ohm(0.5, 50.0) < devices.rppd_ohm(0.5, 60.0)
+
+
+@pytest.mark.parametrize("w, l", [(0.0, 50.0), (0.5, -1.0), (0.5, float("nan")), ("0.5", 50.0), (True, 50.0)])
+def test_rppd_resistance_refuses_a_garbled_size(w, l):
+    with pytest.raises(devices.DeviceError):
+        devices.rppd_ohm(w, l)
