@@ -9,7 +9,7 @@ CONFIG := signoff/integrator1.toml
 PRIMITIVES := prim_nmos prim_pmos prim_taps prim_rppd prim_cmim
 
 .PHONY: all venv model coefficients model-report model-benchmark schematic netlist layout build signoff \
-        sizing sizing-figure cm-drift budget ktc-check budget-trnoise budget-report test clean
+        sizing sizing-figure cmfb-noise budget ktc-check budget-trnoise budget-report test clean
 
 all: build signoff
 
@@ -59,8 +59,8 @@ sizing: venv
 sizing-figure: venv
 	$(PYTHON) -m dufringsizer.ringamp_figure
 
-cm-drift: venv
-	$(PYTHON) -m dufringsizer.ringamp --cm-drift
+cmfb-noise: netlist
+	$(PYTHON) -m dufringsizer.ringamp --cmfb-noise
 
 # NOISE BUDGET
 budget: netlist

@@ -33,8 +33,12 @@ RINGAMP = {
 # cu is one DAC1 unit; C_C stays in [ringamp] as c_c.
 CAPACITORS = {"cs": "cmim", "cu": "cmim", "ci": "cmim"}
 
+# COMMON-MODE CHARGE CORRECTION BRANCH
+# c_q is each of its four capacitors, two on each summing node.
+CORRECTION = {"c_q": "cmim"}
+
 SECTIONS = {"ringamp": RINGAMP}
-OPTIONAL_SECTIONS = {"capacitors": CAPACITORS}
+OPTIONAL_SECTIONS = {"capacitors": CAPACITORS, "correction": CORRECTION}
 
 
 class DesignError(ValueError):

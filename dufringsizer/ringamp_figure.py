@@ -10,6 +10,7 @@ import matplotlib.pyplot as pyplot
 from dufringsizer import ringamp
 
 OUT = ringamp.ROOT / "doc" / "ringamp_step.png"
+CM_OUT = ringamp.ROOT / "doc" / "ringamp_cm.png"
 WINDOW_NS = (0.0, 60.0)  # after the phi1 edge
 ERROR_LIMIT_MV = 25.0  # the overshoot peaks run off the top
 SAMPLE_NS = 9.0
@@ -48,13 +49,44 @@ def plot(build, out):
     return out
 
 
+def common_modes(build, points=ringamp.POINTS):
+    """Output common mode against vcm (mV) at the end of each phi1 of both common-mode runs of each point."""
+    return {run: {point[0]: ringamp.cm_errors(Path(build) / point[0] / f"cm_{run}.txt") for point in points}
+            for run in ringamp.CM_RUNS}
+
+
+def plot_cm(build, out):
+    runs = common_modes(build)
+    figure, panels = pyplot.subplots(1, len(runs), figsize=(7.2, 3.2), sharey=True)
+    for axes, (run, points) in zip(panels, runs.items()):
+        for name, errors in points.items():
+            style = "-" if name.startswith(("tt", "ss")) and "res" not in name else "--"
+            axes.plot(range(len(errors)), errors, style, marker=".", ms=3, lw=0.8, label=name)
+        axes.axhspan(-ringamp.CM_STEADY_MAX_MV, ringamp.CM_STEADY_MAX_MV, color="0.88")
+        axes.axvline(ringamp.CM_FIT_FROM - 0.5, color="k", lw=0.6)
+        axes.set_title(f"{run} run", fontsize=8)
+        axes.set_xticks(range(0, ringamp.CM_CYCLES, 3))
+        axes.set_xlabel("cycle (fitted from the line on)", fontsize=8)
+        axes.grid(lw=0.3)
+    panels[0].set_ylabel("output common mode against vcm (mV)", fontsize=8)
+    panels[-1].legend(fontsize=5.5, ncol=2, loc="lower left")
+    figure.tight_layout()
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out, dpi=90)
+    pyplot.close(figure)
+    return out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dufringsizer.ringamp_figure")
     parser.add_argument("--build", default=str(ringamp.BUILD), help="run folder of a sizing run")
     parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--cm-out", default=str(CM_OUT))
     arguments = parser.parse_args(argv)
     try:
         print(plot(arguments.build, arguments.out))
+        print(plot_cm(arguments.build, arguments.cm_out))
     except ringamp.BenchError as error:
         print(f"ringamp_figure: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,5 @@
 import json
+import cmath
 import math
 import os
 import shutil
@@ -559,6 +560,39 @@ def test_a_garbled_capacitors_table_is_refused(tmp_path):
         design.load(path)
 
 
+# The kit's rppd (resistors_mod.lib): capacitance to the substrate of 0.09 fF/um2 over the
+# segment and its heads (l + 0.86 um) and 0.025 fF/um along their edge.
+RPPD_AREA_F_PER_UM2 = 90e-18
+RPPD_EDGE_F_PER_UM = 25e-18
+RPPD_HEAD_UM = 0.86
+
+
+def r_f_loading(r_f, frequency_hz):
+    """Capacitance (F) that R_F adds to a summing node at frequency_hz, by hand.
+
+    R_F is a line of resistance R and capacitance C to the substrate, with its far
+    end (cm) still for a differential signal, so the summing node sees
+    Y = sqrt(jwC / R) coth(sqrt(jwRC)), whose imaginary part over w is the capacitance.
+    """
+    length = r_f["l"] + RPPD_HEAD_UM
+    segment = RPPD_AREA_F_PER_UM2 * length * r_f["w"] + RPPD_EDGE_F_PER_UM * 2 * (length + r_f["w"])
+    resistance = devices.rppd_ohm(r_f["w"], r_f["l"]) * r_f["segments"]
+    capacitance = segment * r_f["segments"]
+    omega = 2 * math.pi * frequency_hz
+    root = cmath.sqrt(1j * omega * resistance * capacitance)
+    admittance = root / resistance / cmath.tanh(root)
+    return admittance.imag / omega
+
+
+def test_r_f_loading_by_hand():
+    # 80 segments of 0.5 x 50 um: 2.07 MOhm and 389 fF; at 1 MHz wRC = 5.04, and an endless line
+    # would show sqrt(5.04 / 2) / (w R) = 0.122 pF; this one ends, so a little less. A short chain
+    # at low frequency shows a third of its capacitance.
+    loading = r_f_loading({"w": 0.5, "l": 50.0, "segments": 80}, 1e6)
+    assert loading == pytest.approx(0.122e-12, rel=0.1) and loading < 0.122e-12
+    assert r_f_loading({"w": 0.5, "l": 50.0, "segments": 2}, 1e3) == pytest.approx(2 * 4.86e-15 / 3, rel=0.01)
+
+
 def test_budget_command_prints_the_table(capsys):
     from dufringsizer import cli
 
@@ -579,7 +613,8 @@ def test_budget_command_prints_the_table(capsys):
     for key in ("refn", "sum", "reset_switch"):
         assert typical["f"][key] == pytest.approx(1.0, abs=0.1), key
     c = Capacitors(**record["capacitors"]).at("cap_typ")
-    assert typical["g"] == pytest.approx((c["cs"] + 31 * c["cu"] + benches.CP_F) / c["cs"], rel=0.01)
+    loading = r_f_loading(design.load(ROOT / "design" / "integrator1.toml")["ringamp"]["r_f"], benches.F_REFERENCE_HZ)
+    assert typical["g"] == pytest.approx((c["cs"] + 31 * c["cu"] + benches.CP_F + loading) / c["cs"], rel=0.01)
     assert typical["h_in"] == pytest.approx(c["ci"] / c["cs"], rel=0.02)
 
 

@@ -113,7 +113,7 @@ def cycle_deck(time_ns, supply, window_ns=(41.0, 61.0)):
 
 def fake_ngspice(step_outputs, figures=None, at_ns=EDGE_NS + 9.0, window_ns=(41.0, 61.0)):
     """A stand-in for runner.run that writes each deck's waveform and prints the deck's figures of it."""
-    def run(folder, deck_name, names, guard_s=None):
+    def run(folder, deck_name, names, guard_s=None, failures=None):
         folder = Path(folder)
         values = dict.fromkeys(names, 0.5)
         if deck_name == "ringamp_step.sp":
@@ -128,9 +128,44 @@ def fake_ngspice(step_outputs, figures=None, at_ns=EDGE_NS + 9.0, window_ns=(41.
             supply = -3e-4 - 2e-4 * phi1 / 1.2
             numpy.savetxt(folder / "cycle.txt", numpy.column_stack([time_ns * 1e-9, supply, time_ns * 1e-9, phi1]))
             values.update(cycle_deck(time_ns, supply, window_ns))
+        elif deck_name == "ringamp_loopgain.sp":
+            # both rest points where the deck is asked to put them, flat at 60 and 62 dB up to a pole at 100 kHz
+            time_ns = numpy.linspace(0, 202, 2021)
+            outp, outn = step_outputs(time_ns)
+            end = EDGE_NS + 200.0
+            values.update({"zero_out_p": 0.5, "zero_out_n": 0.5, "step_out_p": numpy.interp(end, time_ns, outp),
+                           "step_out_n": numpy.interp(end, time_ns, outn), "zero_gain_db": 60.0,
+                           "step_gain_db": 62.0})
+            frequency = numpy.logspace(1, 10, 181)
+            for rest, top in (("zero", 60.0), ("step", 62.0)):
+                gain = top - 10 * numpy.log10(1 + (frequency / 1e5) ** 2)
+                numpy.savetxt(folder / f"loopgain_{rest}.txt", numpy.column_stack([frequency, gain, frequency, gain]))
+        elif deck_name == "ringamp_cmfb_noise.sp":
+            values.update({"r_s_ohm": 2.0e6, "r_f_ohm": 2.0e6})
+        elif deck_name.startswith("ringamp_cm_"):
+            errors = cm_decay(ringamp.CM_CYCLES)
+            write_cm_waveform(folder / deck_name.replace("ringamp_", "").replace(".sp", ".txt"), errors)
+            values.update({"cm_first_mv": errors[0], "cm_last_mv": errors[-1]})
         values.update({name: value for name, value in (figures or {}).items() if name in names})
         return {name: float(value) for name, value in values.items()}, 0.1
     return run
+
+
+def cm_decay(cycles, alpha=0.137, steady_mv=-9.0, start_mv=30.0):
+    """Output common mode (mV) at the end of each phi1 for a correction alpha a cycle."""
+    return [steady_mv + (start_mv - steady_mv) * (1 - alpha) ** n for n in range(cycles)]
+
+
+def write_cm_waveform(path, errors_mv):
+    """A common-mode deck waveform: outp, outn and phi1 for 20 ns periods, each output held a period."""
+    time_ns = numpy.linspace(0, 20 * len(errors_mv) + 2, 20 * (20 * len(errors_mv) + 2) + 1)
+    phi1 = clock(time_ns, [1.5 + 20 * n for n in range(len(errors_mv))], 9.7)
+    cycle = numpy.clip(numpy.floor(time_ns / 20).astype(int), 0, len(errors_mv) - 1)
+    common = 0.6 + 1e-3 * numpy.asarray(errors_mv)[cycle]
+    half = 0.075 * (-1.0) ** cycle
+    columns = [column for vector in (common + half, common - half, phi1) for column in (time_ns * 1e-9, vector)]
+    numpy.savetxt(path, numpy.column_stack(columns))
+    return path
 
 
 def settling(time_ns):
@@ -160,6 +195,13 @@ def test_a_stepping_output_passes_the_point(tmp_path, monkeypatch):
     # 300 uA, and 200 uA more while phi1 is high, 9.6 ns of the 20 ns period
     assert result["cycle_supply_ua"] == pytest.approx(300 + 200 * 9.6 / 20, rel=0.001)
     assert not result["limit_cycle"]
+    # both common-mode runs read back the decay that the fake writes, and the hand alpha takes the deck's resistors
+    for run in ringamp.CM_RUNS:
+        assert result[f"{run}_alpha"] == pytest.approx(0.137, rel=1e-3)
+        assert result[f"{run}_cm_steady_mv"] == pytest.approx(-9.0, rel=1e-3)
+    network = ringamp.bench_network(design.load(ringamp.schematic.DESIGN))
+    assert result["alpha_hand"] == pytest.approx(ringamp.alpha_hand(network, 2e6, 2e6), rel=1e-9)
+    assert result["dc_gain_db"] == pytest.approx(60.0, abs=1e-4) and result["dc_gain_at"] == "zero"
 
 
 def test_a_waveform_that_disagrees_with_the_deck_fails(tmp_path, monkeypatch):
@@ -326,10 +368,11 @@ def test_a_large_limit_cycle_is_a_row_whatever_its_phase_at_the_end(tmp_path, mo
 
 
 def test_a_refused_point_is_recorded_and_the_others_go_on(tmp_path, monkeypatch, capsys):
-    def point(point, netlist, build, load_pf):
+    def point(point, netlist, build, load_pf, network):
         if point[0] == "tt_27":
             raise ringamp.BenchError("tt_27 step: long-phase output 0 V is not the 0.3 V step")
-        return dict(row(False, 0.2981), point=point[0], reset_seconds=0.2, step_seconds=9.0, cycle_seconds=4.0)
+        return dict(row(False, 0.2981), point=point[0], reset_seconds=0.2, step_seconds=9.0, cycle_seconds=4.0,
+                    loopgain_seconds=0.6, cmfb_seconds=0.3, cm_signal_seconds=30.0, cm_quiet_seconds=30.0)
     monkeypatch.setattr(ringamp, "run_point", point)
     monkeypatch.setattr(ringamp, "BUILD", tmp_path)
     monkeypatch.setattr(ringamp.schematic, "checked_netlist", lambda design: Path("ringamp.spice"))
@@ -361,7 +404,7 @@ def test_non_numbers_fail():
         runner.parse_figures("vd_end = -inf\n", ["vd_end"])
     for final in (float("nan"), float("inf")):
         with pytest.raises(ringamp.BenchError):
-            ringamp.gain_db(final)
+            ringamp.gain_db(final, 0.3)
 
 
 def test_override_checks_values():
@@ -369,7 +412,9 @@ def test_override_checks_values():
     changed = ringamp.override(sized, ["r_s.segments=10", "mp3.w=2.0"])
     assert changed["ringamp"]["r_s"]["segments"] == 10
     assert changed["ringamp"]["mp3"]["w"] == 2.0
-    for bad in ["r_s.segments=0", "mp3.w=wide", "mp9.w=1.0", "mp3.ng=2"]:
+    changed = ringamp.override(design.load(ringamp.schematic.DESIGN), ["c_q.w=20", "c_q.l=20"])
+    assert ringamp.bench_network(changed)["c_q"] == pytest.approx(0.6032, rel=1e-4)  # 400 um2 at 1.5 fF/um2, 80 um at 40 aF/um
+    for bad in ["r_s.segments=0", "mp3.w=wide", "mp9.w=1.0", "mp3.ng=2", "c_q.segments=2", "c_q.w=0"]:
         with pytest.raises(design.DesignError):
             ringamp.override(design.load(ringamp.schematic.DESIGN), [bad])
 
@@ -390,29 +435,38 @@ def test_every_point_names_a_kit_section():
 def test_gain_estimate_against_a_hand_number():
     # step bench: Ci 4 pF over 4 + 4 + 0.3 + 4 pF, beta 0.3252; 0.2981 V of 0.3 V leaves 1.9 mV,
     # so A = 0.2981 / (0.0019 * 0.3252) = 482.4, 53.67 dB
-    assert ringamp.gain_db(0.2981) == pytest.approx(53.67, abs=0.02)
-    assert ringamp.gain_db(0.2991) > ringamp.gain_db(0.2981)
+    beta = ringamp.feedback(dict(ringamp.STEP_BENCH, c_q=0.0))
+    assert beta == pytest.approx(4 / 12.3, rel=1e-9)
+    assert ringamp.gain_db(0.2981, beta) == pytest.approx(53.67, abs=0.02)
+    assert ringamp.gain_db(0.2991, beta) > ringamp.gain_db(0.2981, beta)
+    # with two c_q of 0.375 pF on each summing node, beta is 4 / 13.05
+    assert ringamp.feedback(dict(ringamp.STEP_BENCH, c_q=0.375)) == pytest.approx(4 / 13.05, rel=1e-9)
 
 
 def bench_network(text):
     """Capacitors (pF) of both halves and the stepped input levels, read back from a written deck."""
     values = {}
-    for name in ("cs", "cu", "cp", "ci"):
-        found = {float(value) for value in re.findall(rf"^{name}[pn] \S+ \S+ ([0-9.]+)p$", text, re.MULTILINE)}
-        assert len(found) == 1, name
-        values[name] = found.pop()
+    for name, pattern in (("cs", "cs[pn]"), ("cu", "cu[pn]"), ("cp", "cp[pn]"), ("ci", "ci[pn]"),
+                          ("c_q", "cq[pn][pn]")):
+        found = [float(value) for value in re.findall(rf"^{pattern} \S+ \S+ ([0-9.]+)p$", text, re.MULTILINE)]
+        assert len(found) == (4 if name == "c_q" else 2) and len(set(found)) == 1, name
+        values[name] = found[0]
     pattern = r"^vin[pn] in[pn] 0 pwl\(0 0\.6 .* ([0-9.]+)\)$"
     levels = [float(value) for value in re.findall(pattern, text, re.MULTILINE)]
     return values, levels
 
 
-@pytest.mark.parametrize("deck", [ringamp.DECKS["step"], ringamp.DECKS["cycle"], ringamp.CM_DRIFT])
+@pytest.mark.parametrize("deck", ["step", "cycle", "loopgain", "cm"])
 def test_bench_network_comes_from_one_place(deck, tmp_path):
-    assert not re.search(r"^c[suip][pn] \S+ \S+ [0-9]", deck.template.read_text(), re.MULTILINE)
-    path = runner.write(deck.template, dict(ringamp.values(ringamp.POINTS[1]), **{"@QINJ@": "4f"}), tmp_path)
-    values, _ = bench_network(path.read_text())
-    assert values["ci"] / (values["cs"] + values["cu"] + values["cp"] + values["ci"]) == \
-        pytest.approx(ringamp.FEEDBACK, rel=1e-9)
+    template = ringamp.CM.template if deck == "cm" else ringamp.DECKS[deck].template
+    assert not re.search(r"^c(q[pn]|[suip])[pn] \S+ \S+ [0-9]", template.read_text(), re.MULTILINE)
+    network = ringamp.bench_network(design.load(ringamp.schematic.DESIGN))
+    tokens = dict(ringamp.values(ringamp.POINTS[1], network=network), **{"@OFF_P@": "0.1", "@OFF_N@": "-0.1"},
+                  **ringamp.cm_stimulus("signal", 0.15))
+    values, _ = bench_network(runner.write(template, tokens, tmp_path).read_text())
+    assert values["c_q"] == pytest.approx(network["c_q"], rel=1e-5)
+    assert values["ci"] / (values["cs"] + values["cu"] + values["cp"] + values["ci"] + 2 * values["c_q"]) == \
+        pytest.approx(ringamp.feedback(network), rel=1e-5)
 
 
 def test_step_deck_applies_the_expected_step(tmp_path):
@@ -425,7 +479,7 @@ def test_step_deck_applies_the_expected_step(tmp_path):
 @pytest.mark.parametrize("final", [0.3, 0.3001, 0.0, -0.1])
 def test_gain_estimate_refuses_outputs_at_or_past_the_step(final):
     with pytest.raises(ringamp.BenchError, match="does not lie below"):
-        ringamp.gain_db(final)
+        ringamp.gain_db(final, 0.3)
 
 
 def row(limit_cycle, final):
@@ -433,7 +487,12 @@ def row(limit_cycle, final):
             "i1_p_ua": 1.0, "i2_p_ua": 1.0, "i3n_p_ua": 0.1, "vgs_mn3_p": 0.3, "vth_mn3_p": 0.4,
             "vsg_mp3_p": 0.3, "vth_mp3_p": 0.4, "ro3_p_kohm": 1.0, "error_mv": 0.5, "settle_ns": 5.0,
             "tail_vd_pp_mv": 0.2, "tail_vc_pp_mv": 1.5, "limit_cycle": limit_cycle, "supply_ua": 100.0,
-            "cycle_supply_ua": 120.0, "vd_end": final}
+            "cycle_supply_ua": 120.0, "vd_end": final, "feedback": 4 / 12.3, "gain_zero_db": 60.0,
+            "gain_step_db": 62.0, "dc_gain_db": 60.0, "core_zero_db": 60.3, "hand_gain_db": 60.4,
+            "pole_zero_hz": 9e4, "alpha_hand": 0.2, "misses": [],
+            **{f"{run}_{key}": value for run in ringamp.CM_RUNS for key, value in
+               {"fit": "one decay", "alpha": 0.137, "cm_step_mv": -1.23, "cm_steady_mv": -9.0,
+                "cm_measured_mv": -5.3, "cm_error_mv": -9.0}.items()}}
 
 
 def test_table_marks_a_limit_cycle():
@@ -484,9 +543,15 @@ def test_figure_of_the_eleven_steps(tmp_path):
         folder = tmp_path / point[0]
         folder.mkdir()
         waveform(folder, 0.5, 20.0)
-    out = tmp_path / "step.png"
-    assert ringamp_figure.main(["--build", str(tmp_path), "--out", str(out)]) == 0
+        for run in ringamp.CM_RUNS:
+            write_cm_waveform(folder / f"cm_{run}.txt", cm_decay(ringamp.CM_CYCLES))
+    out, cm_out = tmp_path / "step.png", tmp_path / "cm.png"
+    assert ringamp_figure.main(["--build", str(tmp_path), "--out", str(out), "--cm-out", str(cm_out)]) == 0
     assert out.read_bytes()[:4] == b"\x89PNG"
+    assert cm_out.read_bytes()[:4] == b"\x89PNG"
+    # a point without its common-mode waveforms fails the figure
+    (tmp_path / "ff_125" / "cm_quiet.txt").unlink()
+    assert ringamp_figure.main(["--build", str(tmp_path), "--out", str(out), "--cm-out", str(cm_out)]) == 1
 
 
 def test_figure_refuses_a_missing_or_dead_point(tmp_path, capsys):
@@ -496,11 +561,11 @@ def test_figure_refuses_a_missing_or_dead_point(tmp_path, capsys):
         folder.mkdir()
         waveform(folder, 0.5, 20.0)
     out = tmp_path / "step.png"
-    assert ringamp_figure.main(["--build", str(tmp_path), "--out", str(out)]) == 1
+    assert ringamp_figure.main(["--build", str(tmp_path), "--out", str(out), "--cm-out", str(tmp_path / "cm.png")]) == 1
     assert "tt_m40/step.txt holds no waveform" in capsys.readouterr().err
     (tmp_path / "tt_m40").mkdir()
     time_ns = numpy.linspace(0, 50, 501)
     flat = numpy.full_like(time_ns, 0.6)
     write_waveform(tmp_path / "tt_m40" / "step.txt", time_ns, flat, flat)
-    assert ringamp_figure.main(["--build", str(tmp_path), "--out", str(out)]) == 1
+    assert ringamp_figure.main(["--build", str(tmp_path), "--out", str(out), "--cm-out", str(tmp_path / "cm.png")]) == 1
     assert not out.exists()

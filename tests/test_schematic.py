@@ -107,10 +107,10 @@ def test_xschem_netlist(sized, tmp_path):
 
     # each chain is a row of straight segments, b = 0
     lines = re.findall(r"^XRSP\[(\d+)\] (\S+) (\S+) vss rppd w=(\S+) l=(\S+) m=1 b=(\S+)$", netlist, re.MULTILINE)
-    assert len(lines) == ringamp["r_s"]["segments"] == 20
+    assert len(lines) == ringamp["r_s"]["segments"] == 80
     assert {line[3:] for line in lines} == {("0.5u", "50u", "0")}
     ends = {int(line[0]): line[1:3] for line in lines}
-    assert ends[19] == ("outp", "rsp[18]") and ends[0] == ("rsp[0]", "cm")
+    assert ends[79] == ("outp", "rsp[78]") and ends[0] == ("rsp[0]", "cm")
     assert re.search(r"^XROSN cpn cnn vss rppd w=0.5u l=48u m=1 b=0$", netlist, re.MULTILINE)
 
     caps = re.findall(r"^XCC([PN]) (\S+) (\S+) cap_cmim w=(\S+) l=(\S+) m=1$", netlist, re.MULTILINE)
@@ -128,12 +128,12 @@ def edited(drawing, old, new):
 
 def test_a_bent_segment_is_reported(sized, drawing):
     # b=1 simulates each segment about twice as long as the straight one drawn, and the kit's LVS drops b
-    edited(drawing, "name=RSP[19:0] w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0",
-           "name=RSP[19:0] w=0.5u l=50u model=rppd body=vss spiceprefix=X b=1")
+    edited(drawing, "name=RSP[79:0] w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0",
+           "name=RSP[79:0] w=0.5u l=50u model=rppd body=vss spiceprefix=X b=1")
     assert schematic.check(drawing, sized) == ["RSP: b is 1 in the schematic, 0 in the design"]
     netlist = schematic.netlist(drawing, drawing.parent)
     problems = schematic.check_netlist(netlist, sized)
-    assert len(problems) == 20
+    assert len(problems) == 80
     assert "XRSP[7]: b is 1 in the netlist, 0 in the design" in problems
 
 
@@ -220,8 +220,8 @@ def test_values_compare_with_their_unit():
 
 
 def test_a_changed_chain_label_is_reported(sized, drawing):
-    edited(drawing, "lab=outp,rsp[18:0]}", "lab=outn,rsp[18:0]}")
-    assert schematic.check(drawing, sized) == ["l_rsp_p: net is outn,rsp[18:0], the chain needs outp,rsp[18:0]"]
+    edited(drawing, "lab=outp,rsp[78:0]}", "lab=outn,rsp[78:0]}")
+    assert schematic.check(drawing, sized) == ["l_rsp_p: net is outn,rsp[78:0], the chain needs outp,rsp[78:0]"]
 
 
 def test_an_ideal_element_is_an_extra_instance(sized, drawing):

@@ -84,16 +84,16 @@ N 540 80 560 80 {}
 C {lab_pin.sym} 540 80 0 0 {name=l31 sig_type=std_logic lab=cnp}
 N 600 80 620 80 {}
 C {lab_pin.sym} 620 80 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 720 -80 0 0 {name=RSP[19:0] w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 -80 0 0 {name=RSP[79:0] w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 720 -130 720 -110 {}
-C {lab_pin.sym} 720 -130 3 1 {name=l_rsp_p sig_type=std_logic lab=outp,rsp[18:0]}
+C {lab_pin.sym} 720 -130 3 1 {name=l_rsp_p sig_type=std_logic lab=outp,rsp[78:0]}
 N 720 -50 720 -30 {}
-C {lab_pin.sym} 720 -30 1 1 {name=l_rsp_m sig_type=std_logic lab=rsp[18:0],cm}
-C {sg13g2_pr/rppd.sym} 720 80 0 0 {name=RFP[19:0] w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 -30 1 1 {name=l_rsp_m sig_type=std_logic lab=rsp[78:0],cm}
+C {sg13g2_pr/rppd.sym} 720 80 0 0 {name=RFP[79:0] w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 720 30 720 50 {}
-C {lab_pin.sym} 720 30 3 1 {name=l_rfp_p sig_type=std_logic lab=cm,rfp[18:0]}
+C {lab_pin.sym} 720 30 3 1 {name=l_rfp_p sig_type=std_logic lab=cm,rfp[78:0]}
 N 720 110 720 130 {}
-C {lab_pin.sym} 720 130 1 1 {name=l_rfp_m sig_type=std_logic lab=rfp[18:0],inp}
+C {lab_pin.sym} 720 130 1 1 {name=l_rfp_m sig_type=std_logic lab=rfp[78:0],inp}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CCN model=cap_cmim w=65.015u l=65.015u m=1 spiceprefix=X}
 N 900 -50 900 -30 {}
 C {lab_pin.sym} 900 -50 3 1 {name=l37 sig_type=std_logic lab=an}
@@ -167,15 +167,15 @@ N 1440 80 1460 80 {}
 C {lab_pin.sym} 1440 80 0 0 {name=l67 sig_type=std_logic lab=cnn}
 N 1500 80 1520 80 {}
 C {lab_pin.sym} 1520 80 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1620 -80 0 0 {name=RSN[19:0] w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1620 -80 0 0 {name=RSN[79:0] w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1620 -130 1620 -110 {}
-C {lab_pin.sym} 1620 -130 3 1 {name=l_rsn_p sig_type=std_logic lab=outn,rsn[18:0]}
+C {lab_pin.sym} 1620 -130 3 1 {name=l_rsn_p sig_type=std_logic lab=outn,rsn[78:0]}
 N 1620 -50 1620 -30 {}
-C {lab_pin.sym} 1620 -30 1 1 {name=l_rsn_m sig_type=std_logic lab=rsn[18:0],cm}
-C {sg13g2_pr/rppd.sym} 1620 80 0 0 {name=RFN[19:0] w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1620 -30 1 1 {name=l_rsn_m sig_type=std_logic lab=rsn[78:0],cm}
+C {sg13g2_pr/rppd.sym} 1620 80 0 0 {name=RFN[79:0] w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1620 30 1620 50 {}
-C {lab_pin.sym} 1620 30 3 1 {name=l_rfn_p sig_type=std_logic lab=cm,rfn[18:0]}
+C {lab_pin.sym} 1620 30 3 1 {name=l_rfn_p sig_type=std_logic lab=cm,rfn[78:0]}
 N 1620 110 1620 130 {}
-C {lab_pin.sym} 1620 130 1 1 {name=l_rfn_m sig_type=std_logic lab=rfn[18:0],inn}
+C {lab_pin.sym} 1620 130 1 1 {name=l_rfn_m sig_type=std_logic lab=rfn[78:0],inn}
 T {p half} 300 -320 0 0 0.4 0.4 {}
 T {n half} 1200 -320 0 0 0.4 0.4 {}

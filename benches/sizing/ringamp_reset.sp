@@ -64,6 +64,16 @@ let vth_mp3_n = @n.xdut.xmp3n.nsg13_lv_pmos[vth]
 print vth_mp3_n
 let ro3_p_kohm = 1e-3/(@n.xdut.xmn3p.nsg13_lv_nmos[gds]+@n.xdut.xmp3p.nsg13_lv_pmos[gds])
 print ro3_p_kohm
+* transconductances and output conductances of the p half for the hand gain product;
+* at this point the core input and output sit where the loop-gain deck's zero-signal
+* rest point puts them
+let gm1 = @n.xdut.xmp1p.nsg13_lv_pmos[gm]+@n.xdut.xmn1p.nsg13_lv_nmos[gm]
+let gds1 = @n.xdut.xmp1p.nsg13_lv_pmos[gds]+@n.xdut.xmn1p.nsg13_lv_nmos[gds]
+let gm2 = @n.xdut.xmp2p.nsg13_lv_pmos[gm]+@n.xdut.xmn2p.nsg13_lv_nmos[gm]
+let gds2 = @n.xdut.xmp2p.nsg13_lv_pmos[gds]+@n.xdut.xmn2p.nsg13_lv_nmos[gds]
+let gm3 = @n.xdut.xmp3p.nsg13_lv_pmos[gm]+@n.xdut.xmn3p.nsg13_lv_nmos[gm]
+let gds3 = @n.xdut.xmp3p.nsg13_lv_pmos[gds]+@n.xdut.xmn3p.nsg13_lv_nmos[gds]
+print gm1 gds1 gm2 gds2 gm3 gds3
 let ro3_n_kohm = 1e-3/(@n.xdut.xmn3n.nsg13_lv_nmos[gds]+@n.xdut.xmp3n.nsg13_lv_pmos[gds])
 print ro3_n_kohm
 .endc

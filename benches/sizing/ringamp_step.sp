@@ -7,11 +7,13 @@
 .options reltol=1e-4 method=gear
 
 * SUPPLIES AND CLOCKS
-* Reset opens at 1 ns, the summing nodes are released at 1.2 ns and phi1 rises at 1.5 ns.
+* Reset opens at 1 ns, the summing nodes are released at 1.2 ns, the driven plates of the
+* correction branch at 1.3 ns, and phi1 rises at 1.5 ns.
 vdd vdd 0 1.2
 vcm vcm 0 0.6
 vphir phir 0 pwl(0 1.2 1.0n 1.2 1.1n 0)
 vphi2e phi2e 0 pwl(0 1.2 1.2n 1.2 1.3n 0)
+vphi2 phi2 0 pwl(0 1.2 1.3n 1.2 1.4n 0)
 vphi1 phi1 0 pwl(0 0 1.5n 0 1.6n 1.2)
 
 * INPUT SIDE OF CS
@@ -42,6 +44,19 @@ s2n sumn vcm phi2e 0 switch
 s1n cin outn phi1 0 switch
 shn cin vcm phir 0 switch
 cln outn 0 @LOAD@
+
+* COMMON-MODE CHARGE CORRECTION
+* Driven plate qp takes outp and qn takes outn in phi1, both rest at vcm otherwise.
+* Each summing node has one capacitor on each driven plate, so only the output
+* common mode moves charge. c_q comes from the design file's correction branch.
+cqpp sump qp @CQ@
+cqpn sump qn @CQ@
+cqnp sumn qp @CQ@
+cqnn sumn qn @CQ@
+sqp qp outp phi1 0 switch
+sqn qn outn phi1 0 switch
+sqpv qp vcm phi2 0 switch
+sqnv qn vcm phi2 0 switch
 
 .model switch sw vt=0.6 vh=0.1 ron=1 roff=1e13
 
