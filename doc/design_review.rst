@@ -143,15 +143,15 @@ that held for the plan is listed.
      - The plan's reset-only option is dropped. The ringamp CMFB stays connected
        in the amplify phase and moves charge into the summing nodes every
        cycle. The clocked bench must run to steady state with a stated input
-       common-mode offset. Still open: the resistive path corrects a fraction
+       common-mode offset. The resistive path alone corrects a fraction
        T1 / ((R_S + R_F) Ci) of the common-mode charge a cycle, about 0.2% at
-       1 MOhm. In an integrator around the hand-sized ringamp at tt, 27 C,
-       40 fC a clock walked the output common mode by 328 mV in 40 clocks and
-       the start-up error of 17 mV hardly decayed (ringamp sizing notes,
-       common-mode drift). The first integrator may need a switched-capacitor
-       common-mode charge correction as well.
-     - The cm_error row and its clocked bench are pending, with this rule in
-       the pending reason.
+       1 MOhm: around the earlier cell at tt, 27 C, 40 fC a clock walked the
+       output common mode by 328 mV in 40 clocks (ringamp sizing notes,
+       earlier runs). The switched-capacitor correction of review C1 below
+       now does the work of each cycle.
+     - The common-mode deck of the sizing runs (review C1). The cm_error row
+       and its clocked bench are pending, with this rule in the pending
+       reason.
    * - S2
      - The load on voutp and voutn was not defined, so the settling row could
        pass on an unloaded output and fail once the second integrator samples it.
@@ -182,11 +182,141 @@ that held for the plan is listed.
        the amplify phase, so a reading with ungated levels shorts vrefp and
        vrefn to vcm through the 62 units.
      - medium
-     - One encoding: dp[i] and dn[i] are ungated levels, 1 selects vrefp and 0
-       selects vrefn, stable through the amplify phase. The block gates them
-       with phi1 and selects vcm in phi2.
+     - Replaced by the decision of review C5 below: the gating stays outside
+       the block, which takes pre-gated unit controls selp[i] and seln[i],
+       asserted only while phi1 is high, with vcm on the phi2 switches when
+       neither is. The earlier reading (ungated dp[i] and dn[i], gated inside
+       the block) is dropped.
      - Not built yet. The rule is in the pending reason of the first
        integrator's sizing row.
+
+Review of the changed plan, after the ring-amplifier cell
+---------------------------------------------------------
+
+The first cell changed the plan: a common-mode correction in every Φ1, a
+defined output load, two crossed resistor corners and one DAC1 encoding. The
+review of that change and its amendment after a feasibility probe are listed
+here with what now covers each case. The ringamp sizing notes hold the runs
+named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The steady common-mode error is d/α. For 40 fC a cycle on Ci = 4 pF the
+       20 mV row needs α ≥ 0.5, which takes R_S + R_F ≤ 4.5 kOhm at the
+       summing node and costs 39 to 47 dB of stage 3 gain against R_S.
+     - high
+     - A switched-capacitor common-mode charge correction is the baseline and
+       the resistive CMFB stays weak. After the amendment below the bound is
+       α ≥ 0.1 with a steady error of at most 10 mV under 4 fC a cycle.
+     - The correction branch (c_q in design/integrator1.toml, two capacitors
+       on each summing node driven from the two outputs in Φ1) is in the
+       step, cycle and common-mode decks. The common-mode deck runs at the
+       eleven sizing points twice, quiet and with full-scale steps, and reports
+       α, d, d/α and the measured worst (ringamp sizing notes, common-mode
+       correction). R_S = R_F = 80 rppd segments, about 2 MOhm each. The quiet
+       run meets the bound at five of the six points where one decay fits
+       (ff, 27 C reads -10.7 mV); five cold or slow points show no single
+       decay, and under full-scale steps the common mode drifts at ff, -40 C
+       and ff, 27 C. Those misses and the cm_error row, which comes with the
+       clocked bench, stay on signoff/pending.
+   * - C2
+     - Resistors connected in Φ1 put 8 m α kT Ci/(Cs² OSR) into the band
+       whatever their values; at α = 0.5 and 125 C that is 19.5 uVrms at the
+       summing node.
+     - high
+     - A budget line for the resistive part, a weak resistive CMFB, and
+       correction capacitors driven from one shared node so that their noise
+       is common mode.
+     - ``make cmfb-noise`` (tests/test_ringamp_cm.py:
+       test_cmfb_noise_against_the_resistors) compares the .noise of the
+       cell's R_S and R_F with 8 kT/R_F and the formula at tt, 27 C. They
+       agree at 1 kHz; over the Φ1 window the density rises where the
+       chains' capacitance to the substrate takes over, and the line reads
+       2.0 uVrms against the formula's 0.64 uVrms, small against the 50 uVrms
+       target. The budget's CMFB line comes from the static Φ1 .noise with
+       per-device parts (noise budget notes).
+   * - C3
+     - From a common mode at vcm the error after N cycles is
+       (d/α)(1 - (1 - α)^N); with α = 0.05 and d = 1.1 mV twelve cycles read
+       10.1 mV while the steady error is 22 mV.
+     - high
+     - As amended: the bench starts from a stated common-mode offset, fits α
+       and d from the decay, and reports the greater of the measured error
+       and d/α.
+     - dufringsizer.ringamp.cm_fit; tests/test_ringamp_cm.py:
+       test_the_failing_case_of_review_c3_reads_its_steady_error (that case
+       reads 22 mV), test_a_slow_correction_reports_the_steady_value. The
+       common-mode deck starts 30 mV above vcm and fits the cycles after
+       start-up.
+   * - C4
+     - The crossed points differ from the locked ones by up to 22% in R_OS
+       drop, so a change that passes the nine points and limit-cycles at the
+       crossed ss point would leave CI green.
+     - medium
+     - The two crossed points become [[corner]] entries of the project's
+       sign-off configuration for every row.
+     - The sizing runs carry both crossed points. The [[corner]] entries come
+       with the sign-off benches (pending rows of the settling, current and
+       cm_error benches).
+   * - C5
+     - The port table gated the DAC1 unit drive inside the block while the
+       operating-point table and the CI budget put it outside; gating inside
+       adds 250 to 500 devices and stretches the transients past the CI budget.
+     - medium
+     - The gating stays outside. The block takes pre-gated selp[i] and
+       seln[i], asserted only while phi1 is high, with one encoding in the
+       port table.
+     - Not built yet: it comes with the first integrator's schematic, and its
+       pending reason carries the rule. S4 above now reads this decision.
+
+Review of the probe structure
+-----------------------------
+
+The structure that the Risks propose for the ring amplifier was reviewed once.
+None of its cases is covered yet; each comes with the structure study and the
+sizing search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With the header and footer limiting stage 2, a metal short across R_OS
+       raises the pair current only to about 641 uA, under the 800 uA row.
+     - high
+     - The short_ros patch is a drain-to-drain metal short, run on the
+       extracted netlist at the eleven points before the structure is
+       adopted; if the row still passes, the case stays as a listed miss.
+     - Not built yet (short_ros pending).
+   * - P2
+     - The reset loop is about 2.8 times faster than the amplify loop against
+       the same stage delays, and a reset ring leaves 1.8 to 4.9 mV at the
+       input that changes from cycle to cycle.
+     - high
+     - A reset-settling figure at the eleven points, with the residue at the
+       end of Φ2 referred to the input as a sizing bound, and the offset
+       Monte Carlo also at the crossed ss point.
+     - Not built yet: it comes with the clocked sizing bench.
+   * - P3
+     - Mismatch at ss, res bcs, -40 C spreads the stage 3 rest current from
+       0.19 to 0.54 uA a half and the stage 3 depth by about ±13 mV.
+     - medium
+     - A fixed-seed mismatch run of the step and loop-gain benches at the
+       crossed ss point for every chosen candidate.
+     - Not built yet: it comes with the sizing search.
 
 Review after the noise budget
 -----------------------------

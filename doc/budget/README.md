@@ -2,7 +2,7 @@
 
 ![budget lines at the nine points](lines.png)
 
-`dufringsizer budget` (runs of 2026-12-20, `make budget`) sized the first integrator's capacitors a half to Cs = 3.45 pF, 31 units of Cu = 107.8 fF, Ci = 3.45 pF and C_C = 6.35 pF, 16.6 pF in all. On the static lines that the Noise budget section of the architecture asks for, the worst point is ss, 125 C at 49.9 uVrms, under the 50 uVrms sizing target and the 60 uVrms noise row; tt, 27 C reads 34.6 uVrms.
+`dufringsizer budget` (runs of 2026-12-20, `make budget`) sized the first integrator's capacitors a half to Cs = 3.45 pF, 31 units of Cu = 107.8 fF, Ci = 3.45 pF and C_C = 6.35 pF, 16.6 pF in all. On the static lines that the Noise budget section of the architecture asks for, the worst point is ss, 125 C at 49.9 uVrms, under the 50 uVrms sizing target and the 60 uVrms noise row; tt, 27 C reads 34.6 uVrms. Those figures are of the ring-amplifier cell with R_S = R_F = 517 kOhm. With the weak CMFB of the ringamp sizing notes (R_S = R_F = 80 rppd segments, about 2 MOhm) the same capacitors read 50.1 uVrms at ss, 125 C and 34.6 uVrms at tt, 27 C (`.venv/bin/python -m dufringsizer.cli budget --no-write --rounds 1`, run of 2026-12-20), just over the sizing target. The budget was not rerun into the design file, and its benches do not carry the common-mode correction branch yet; both come with the budget's next run.
 
 The second simulation does not agree. A transient of one reset and one amplify phase with the budget's seeded trrandom sources reads 4.3 and 3.3 dB above the budget at tt, 27 C (two blocks of 256 seeds, each with a 2 sigma of 0.6 to 0.8 dB) and 3.5 dB above it at ss, 125 C (256 seeds, `make budget-trnoise`). At ss, 125 C that is 74.8 uVrms in band, over the noise row. Each switch source alone reads 0.6 dB above its line, within the 1 dB of scatter that 128 seeds leave. The ring amplifier's own noise is the gap: in the transient it reaches Ci 8.9 dB above what the static .noise lines give it. The noise rows therefore stay open on signoff/pending. The cure lies in the ring amplifier, not in the capacitors, because the phi1 part of the amplifier's noise reaches the input through g, which does not fall as the capacitors grow.
 
