@@ -698,50 +698,44 @@ def _cm_cell(row, run):
     return figures if row[f"{run}_fit"] == "one decay" else f"no single decay: {figures}"
 
 
-def table(results):
-    """The step and operating-point table, then the gain and common-mode table, one row a point."""
-    lines = [
-        "| Point | MOS, res, cap, temp | I1 (uA) | I2 (uA) | I3 (uA) | MN3 Vgs / Vth (V) | MP3 Vsg / Vth (V) "
-        "| ro3 (kOhm) | Error at 9 ns (mV) | Settled to 1 mV (ns) | Tail p-p, diff / cm (mV) | Static pair (uA) "
-        "| Cycle pair (uA) | Long-phase output (V) | Gain estimate (dB) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
-    ]
+def _rows(results, header, row_text):
+    """A table of one row a point, a refused point with its reason."""
+    columns = header.count("|") - 1
+    lines = [header, "|" + "---|" * columns]
     for row in results:
-        if isinstance(row, Refused):
-            lines.append(_refused_row(row, 15))
-            continue
-        if row["limit_cycle"]:
-            gain = "limit cycle"
-        else:
-            gain = f"{gain_db(row['vd_end'], row['feedback']):.1f}"
-        lines.append(
-            f"| {row['point']} | {_corner(row)} | {row['i1_p_ua']:.1f} | {row['i2_p_ua']:.1f} | {row['i3n_p_ua']:.2f} "
+        lines.append(_refused_row(row, columns) if isinstance(row, Refused) else row_text(row))
+    return lines
+
+
+def _step_row(row):
+    gain = "limit cycle" if row["limit_cycle"] else f"{gain_db(row['vd_end'], row['feedback']):.1f}"
+    return (f"| {row['point']} | {_corner(row)} | {row['i1_p_ua']:.1f} | {row['i2_p_ua']:.1f} | {row['i3n_p_ua']:.2f} "
             f"| {row['vgs_mn3_p']:.3f} / {row['vth_mn3_p']:.3f} | {row['vsg_mp3_p']:.3f} / {row['vth_mp3_p']:.3f} "
             f"| {row['ro3_p_kohm']:.0f} | {row['error_mv']:+.2f} | {row['settle_ns']:.1f} "
             f"| {row['tail_vd_pp_mv']:.2f} / {row['tail_vc_pp_mv']:.2f} "
-            f"| {row['supply_ua']:.0f} | {row['cycle_supply_ua']:.0f} | {row['vd_end']:.4f} "
-            f"| {gain} |"
-        )
-    lines += [
-        "",
-        "| Point | MOS, res, cap, temp | Error at 9 ns (mV) | Loop-probe gain, zero / step (dB) "
-        "| dc_gain_db (dB) | Core, zero: probe / hand (dB) | First pole, zero (kHz) | alpha by hand "
-        "| Quiet: alpha, d (mV), steady (mV), measured (mV) | Signal: alpha, d (mV), steady (mV), measured (mV) "
-        "| Misses |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
-    ]
-    for row in results:
-        if isinstance(row, Refused):
-            lines.append(_refused_row(row, 11))
-            continue
-        lines.append(
-            f"| {row['point']} | {_corner(row)} | {row['error_mv']:+.2f} "
+            f"| {row['supply_ua']:.0f} | {row['cycle_supply_ua']:.0f} | {row['vd_end']:.4f} | {gain} |")
+
+
+def _gain_row(row):
+    return (f"| {row['point']} | {_corner(row)} | {row['error_mv']:+.2f} "
             f"| {row['gain_zero_db']:.1f} / {row['gain_step_db']:.1f} | {row['dc_gain_db']:.1f} "
             f"| {row['core_zero_db']:.1f} / {row['hand_gain_db']:.1f} | {row['pole_zero_hz'] / 1e3:.0f} "
             f"| {row['alpha_hand']:.3f} | {_cm_cell(row, 'quiet')} | {_cm_cell(row, 'signal')} "
-            f"| {'; '.join(row['misses']) or 'none'} |"
-        )
-    return "\n".join(lines)
+            f"| {'; '.join(row['misses']) or 'none'} |")
+
+
+STEP_HEADER = ("| Point | MOS, res, cap, temp | I1 (uA) | I2 (uA) | I3 (uA) | MN3 Vgs / Vth (V) | MP3 Vsg / Vth (V) "
+               "| ro3 (kOhm) | Error at 9 ns (mV) | Settled to 1 mV (ns) | Tail p-p, diff / cm (mV) | Static pair (uA) "
+               "| Cycle pair (uA) | Long-phase output (V) | Gain estimate (dB) |")
+GAIN_HEADER = ("| Point | MOS, res, cap, temp | Error at 9 ns (mV) | Loop-probe gain, zero / step (dB) "
+               "| dc_gain_db (dB) | Core, zero: probe / hand (dB) | First pole, zero (kHz) | alpha by hand "
+               "| Quiet: alpha, d (mV), steady (mV), measured (mV) | Signal: alpha, d (mV), steady (mV), measured (mV) "
+               "| Misses |")
+
+
+def table(results):
+    """The step and operating-point table, then the gain and common-mode table, one row a point."""
+    return "\n".join(_rows(results, STEP_HEADER, _step_row) + [""] + _rows(results, GAIN_HEADER, _gain_row))
 
 
 def main(argv=None):

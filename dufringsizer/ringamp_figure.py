@@ -27,11 +27,24 @@ def steps(build, points=ringamp.POINTS):
     return result
 
 
+def save(figure, out):
+    figure.tight_layout()
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out, dpi=90)
+    pyplot.close(figure)
+    return out
+
+
+def style(name):
+    """Solid lines for the tt and ss points in step, dashed for ff and the crossed points."""
+    return "-" if name.startswith(("tt", "ss")) and "res" not in name else "--"
+
+
 def plot(build, out):
     figure, axes = pyplot.subplots(figsize=(6.4, 3.6))
     for name, (time_ns, error_mv) in steps(build).items():
-        style = "-" if name.startswith(("tt", "ss")) and "res" not in name else "--"
-        axes.plot(time_ns, error_mv, style, lw=0.9, label=name)
+        axes.plot(time_ns, error_mv, style(name), lw=0.9, label=name)
     axes.axhspan(-ringamp.SETTLE_BAND_MV, ringamp.SETTLE_BAND_MV, color="0.85")
     axes.axvline(SAMPLE_NS, color="k", lw=0.8)
     axes.text(SAMPLE_NS, ERROR_LIMIT_MV * 0.9, " 9 ns", fontsize=7)
@@ -41,12 +54,7 @@ def plot(build, out):
     axes.set_ylabel("vd against its value at 200 ns (mV)")
     axes.legend(fontsize=6, ncol=2, loc="lower right")
     axes.grid(lw=0.3)
-    figure.tight_layout()
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=90)
-    pyplot.close(figure)
-    return out
+    return save(figure, out)
 
 
 def common_modes(build, points=ringamp.POINTS):
@@ -60,8 +68,7 @@ def plot_cm(build, out):
     figure, panels = pyplot.subplots(1, len(runs), figsize=(7.2, 3.2), sharey=True)
     for axes, (run, points) in zip(panels, runs.items()):
         for name, errors in points.items():
-            style = "-" if name.startswith(("tt", "ss")) and "res" not in name else "--"
-            axes.plot(range(len(errors)), errors, style, marker=".", ms=3, lw=0.8, label=name)
+            axes.plot(range(len(errors)), errors, style(name), marker=".", ms=3, lw=0.8, label=name)
         axes.axhspan(-ringamp.CM_STEADY_MAX_MV, ringamp.CM_STEADY_MAX_MV, color="0.88")
         axes.axvline(ringamp.CM_FIT_FROM - 0.5, color="k", lw=0.6)
         axes.set_title(f"{run} run", fontsize=8)
@@ -70,12 +77,7 @@ def plot_cm(build, out):
         axes.grid(lw=0.3)
     panels[0].set_ylabel("output common mode against vcm (mV)", fontsize=8)
     panels[-1].legend(fontsize=5.5, ncol=2, loc="lower left")
-    figure.tight_layout()
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=90)
-    pyplot.close(figure)
-    return out
+    return save(figure, out)
 
 
 def main(argv=None):
