@@ -280,7 +280,7 @@ named below.
 Review of the probe structure
 -----------------------------
 
-The structure that the Risks propose for the ring amplifier was reviewed once.
+The design review records one review of the structure that the Risks propose for the ring amplifier.
 None of its cases is covered yet; each comes with the structure study and the
 sizing search.
 

@@ -357,7 +357,8 @@ def cm_fit(errors, fit_from=CM_FIT_FROM, last=CM_LAST):
     and cm_error_mv the larger of the two. Where one decay does not follow the sequence,
     "fit" says so and cm_error_mv is not a number, while the fitted figures stay for
     the table; a sequence that moves too little to show a decay keeps only the measured
-    worst. A fit with no decay gives an endless steady error.
+    worst. A fit with no decay, or with an alternation that grows (alpha of 2 or more),
+    gives an endless steady error.
     """
     errors = numpy.asarray(errors, dtype=float)
     if errors.ndim != 1 or len(errors) < fit_from + 5 or not numpy.all(numpy.isfinite(errors)):
@@ -371,7 +372,7 @@ def cm_fit(errors, fit_from=CM_FIT_FROM, last=CM_LAST):
     residue = float(numpy.sqrt(numpy.mean((matrix @ (slope, step, alternating) - after) ** 2)))
     change = float(numpy.sqrt(numpy.mean((after - before) ** 2)))
     alpha = 1.0 - float(slope)
-    if alpha > 0:
+    if 0 < alpha < 2:  # |1 - alpha| < 1, so the error converges, by alternating sign above 1
         points = (step / alpha - alternating / (2 - alpha), step / alpha + alternating / (2 - alpha))
         steady = float(max(points, key=abs))
     else:

@@ -56,6 +56,9 @@ def test_no_decay_gives_an_endless_steady_error():
     fit = ringamp.cm_fit(sequence(-0.01, -1.0, 30.0))
     assert fit["cm_steady_mv"] == -math.inf
     assert abs(ringamp.cm_fit(sequence(0.0, -1.0, 30.0))["cm_steady_mv"]) > 1e6
+    # an overcorrection that converges (alpha 1.5) has a steady value, one that grows (alpha 2.1) has none
+    assert ringamp.cm_fit(sequence(1.5, -1.5, 30.0, cycles=8))["cm_steady_mv"] == pytest.approx(-1.0, rel=1e-6)
+    assert math.isinf(ringamp.cm_fit(sequence(2.1, -1.0, 1.0, cycles=10))["cm_steady_mv"])
     assert "quiet steady" in "; ".join(ringamp.misses(point(quiet_cm_steady_mv=fit["cm_steady_mv"])))
 
 
