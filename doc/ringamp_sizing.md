@@ -138,7 +138,7 @@ The gain columns are the loop-probe deck's, the common-mode columns those of the
 
 The loop-probe gain (dc_gain_db, the worse of the two rest points) is 43.8 dB at ff, -40 C, 49.3 dB at ff, res wcs, 125 C, 52.9 and 54.5 dB at ff, 27 C and ff, 125 C, and 55.8 to 71.7 dB at the other seven points. The zero-signal rest point is the worse one wherever they differ by more than 0.3 dB: at the cold points stage 3 rests deepest in its dead zone there, and the step point reads 7.6 to 13.1 dB more at tt, ss and ff, -40 C.
 
-The hand product of the three stages' gm / (gds + load) of the p half, from the reset deck's operating point (the zero-signal rest point) with R_S as stage 3's load, is printed beside the deck's gain from core input to output. At tt, 27 C the stages give 26.6, 11.7 and 4.2, a product of 62.26 dB against 62.29 dB from the deck (tests/test_ringamp_cm.py: test_loop_probe_gain_against_the_hand_product, within 1.2 dB). With R_S as the cmfb deck measures it at each point (1.82 to 2.29 MOhm) the hand product reads within 0.22 dB of the deck at seven points and 0.7 to 1.2 dB below it at the four ff points, where stage 3's gm is smallest against R_S and the reset switch's off conductance, which the product leaves out, counts most. The summing node reads 0.27 to 0.39 dB below the core input, the divider of C_C against the stage 1 gate and its Miller capacitance.
+The hand product of the three stages' gm / (gds + load) of the p half, from the reset deck's operating point (the zero-signal rest point) with R_S as stage 3's load, is printed beside the deck's gain from core input to output. At tt, 27 C the stages give 26.6, 11.7 and 4.2, a product of 62.26 dB against 62.29 dB from the deck (tests/test_ringamp_cm.py: test_loop_probe_gain_against_the_hand_product, within 1.2 dB). With R_S as the cmfb deck measures it at each point (1.82 to 2.29 MOhm) the hand product reads within 0.22 dB of the deck at seven points and 0.7 to 1.2 dB below it at the four ff points. The product leaves out the reset switch, which is on at the reset deck's point and off in the loop-gain deck; which part of the product makes the ff difference is not traced. The summing node reads 0.27 to 0.39 dB below the core input, the divider of C_C against the stage 1 gate and its Miller capacitance.
 
 The deck probes only the ports and the core inputs ap and an, which the extracted netlist keeps (`signoff extract signoff/integrator1.toml ringamp` writes build/extracted/ringamp.spice with both nets), so the sign-off bench can take the same deck once the integrator has a netlist. The sizing runs do not run it on the extracted cell: their reset deck, which the loop-gain deck is checked against, reads device parameters, and extraction renames the devices.
 
