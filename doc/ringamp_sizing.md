@@ -182,7 +182,7 @@ The low-frequency density and the formula agree. Above about 300 kHz the density
 
 The 48 um row is the results table. The others were made by `.venv/bin/python -m dufringsizer.ringamp --name ros44 --set r_os.l=44` and the same with `--name ros40 --set r_os.l=40` (runs of 2026-12-20, 412 and 444 s with 3 workers). The noise column is the total of the budget's static lines at its worst point with the design file's capacitors: r_os set in a copy of the design file, the schematic regenerated with `make schematic netlist`, then `.venv/bin/python -m dufringsizer.cli budget --no-write --rounds 1` (runs of 2026-12-20, about 22 s each; the design file itself was restored after).
 
-A shorter R_OS makes the dead zone shallower. That lifts the gain at the ff points by 15 dB from 48 to 40 um and shortens the hot creep, and lets the cold ss points ring harder. It also raises the rest current of stage 3 (0.05 to 0.15 uA at tt, 27 C), which widens the rest-point loop in reset and in Φ1, and the static lines follow: at 40 um the C_C reset sample rises from 2.1 to 7.5 times kT/C_C and the amplifier line from 22.8 to 42.4 uVrms at ss, 125 C. The budget would need a much larger C_C to carry that, so we kept 48 um and list the gain as a miss. The trade between the dead zone's depth, the gain and the sampled noise is one the sizing search must make with the budget in the loop. None of the three limit-cycles in the step bench with the weak CMFB and the branch, where 44 um did with the earlier CMFB (earlier runs below).
+A shorter R_OS makes the dead zone shallower. That lifts the gain at the ff points by 5 to 15 dB from 48 to 40 um and shortens the hot creep, and lets the cold ss points ring harder. It also raises the rest current of stage 3 (0.05 to 0.15 uA at tt, 27 C), which widens the rest-point loop in reset and in Φ1, and the static lines follow: at 40 um the C_C reset sample rises from 2.1 to 7.5 times kT/C_C and the amplifier line from 22.8 to 42.4 uVrms at ss, 125 C. The budget would need a much larger C_C to carry that, so we kept 48 um and list the gain as a miss. The trade between the dead zone's depth, the gain and the sampled noise is one the sizing search must make with the budget in the loop. None of the three limit-cycles in the step bench with the weak CMFB and the branch, where 44 um did with the earlier CMFB (earlier runs below).
 
 ## Earlier runs
 
