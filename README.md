@@ -50,4 +50,4 @@ The specification is locked in signoff/integrator1.limits.toml, which signoff/in
 - `make budget` runs three decks at each of the nine points for each set of capacitors it tries (0.3 to 1.8 s a deck on one thread, 9 to 13 s a round on 8 cores), and stops after one round when the design file's sizes still meet the target. `make ktc-check` is the prediction check's kT/C line, which the ktc_factor fault must fail. `make budget-trnoise` (about 10 minutes on 8 cores) and `make budget-report` regenerate the transient comparison and doc/budget/figures.md; they are not part of CI.
 - `make model-benchmark` measured 2.8 to 3.5 M samples/s over five runs for 2^16 samples on one thread of the 2.0 GHz Xeon of the development machine. The kernel is compiled by numba.
 - `make sizing` reruns the ring-amplifier sizing benches at the eleven points of doc/ringamp_sizing.md: the reset point, the step, three cycles, the loop-probe gain at two rest points and the common-mode deck twice (about 6 minutes with 3 workers). A point that fails is listed in the table with its reason while the other points go on, and the run then exits with an error. `make cmfb-noise` compares the resistive CMFB's .noise with its formula at tt, 27 C. `make schematic` writes the sizes of design/integrator1.toml into xschem/ringamp.sch. `make netlist`, `make sizing` and `make budget` refuse a schematic that disagrees with the design file, in any instance attribute or, once xschem has netlisted it, in any connection, parameter or instance.
-- CI (.ci/run) installs the virtual environment, builds every view, runs `make test`, then runs `signoff run signoff/integrator1.toml` whole and fails unless the verdict is PASS or OPEN. A run of .ci/run on a clean clone with an empty HOME took 127 s on the 8-core development machine after the deck runner was shared (137 s after the ring-amplifier repairs), of which the tests took 63 s (525 tests; the budget's, with one budget round, the kT/C check on a clean and a patched copy and three seeded transient runs, about 30 s), signoff about 23 s (DRC 16 s, the ktc_factor fault 3 s) and the package installation (numba, sympy and matplotlib among them) most of the rest.
+- CI (.ci/run) installs the virtual environment, builds every view, runs `make test`, then runs `signoff run signoff/integrator1.toml` whole and fails unless the verdict is PASS or OPEN. A run of .ci/run on a clean clone with an empty HOME took 168 s on the 8-core development machine after the loop-gain and common-mode benches were added (154 s in a run of the commit before), of which the tests took 116 s (589 tests; the budget's, with one budget round, the kT/C check on a clean and a patched copy and three seeded transient runs, about 30 s, and the ring amplifier's runs of the quiet common-mode deck, the loop-gain deck and the CMFB noise deck at tt, 27 C, about 31 s), signoff about 17 s (DRC 10 s, the ktc_factor fault 3 s) and the package installation (numba, sympy and matplotlib among them) most of the rest.
