@@ -54,11 +54,9 @@ DECKS = {
     "cmfb": runner.Deck(BENCHES / "ringamp_cmfb_noise.sp", (
         "r_f_ohm", "r_s_ohm", "density_10k_a2hz", "density_1meg_a2hz"), 0.6),
 }
-CMFB_NOISE = DECKS["cmfb"]
 # the common-mode deck runs twice at each point, with the stimulus of CM_RUNS
 CM = runner.Deck(BENCHES / "ringamp_cm.sp", ("cm_first_mv", "cm_last_mv"), 37.0)
 CM_RUNS = ("signal", "quiet")
-BOLTZMANN = 1.380649e-23
 
 MAX_WORKERS = 3
 SETTLE_BAND_MV = 1.0
@@ -74,7 +72,9 @@ LOAD_PF = 1.0  # second integrator's sampling capacitor on each output, until it
 
 VCM_V = 0.6
 PERIOD_NS = 20.0  # 50 MS/s
-PHI1_FALL_NS = 11.2  # phi1 starts to fall this long into each period of the clocked decks
+PHI1_RISE_NS = 1.5  # phi1 starts to rise this long into each period of the clocked decks
+PHI1_FALL_NS = 11.2  # and starts to fall
+T1_NS = PHI1_FALL_NS - PHI1_RISE_NS  # the amplify phase, the window of the resistive correction and its noise
 
 # LOOP-PROBE GAIN
 GAIN_SEARCH_HZ = (100.0, 1e6)  # the gain is the top of the loop-gain curve within this range
@@ -126,7 +126,7 @@ def feedback(network):
     return network["ci"] / total
 
 
-def alpha_hand(network, r_s_ohm, r_f_ohm, t1_ns=PHI1_FALL_NS - 1.5):
+def alpha_hand(network, r_s_ohm, r_f_ohm, t1_ns=T1_NS):
     """Share of the output common-mode error that one phi1 corrects, by charge conservation.
 
     The branch takes 2 c_q (vc - vcm) from each summing node and the resistors
@@ -300,6 +300,9 @@ def loop_gain(figures, reset, targets, curves):
             raise BenchError(f"at the {rest} rest point {error}") from None
         runner.agree(f"top of the gain at the {rest} rest point (dB)", figures[f"{rest}_gain_db"],
                      read[rest]["gain_db"], 0.01, 0.0)
+        inside = (frequency_hz >= GAIN_SEARCH_HZ[0]) & (frequency_hz <= GAIN_SEARCH_HZ[1])
+        runner.agree(f"top of the core gain at the {rest} rest point (dB)", figures[f"{rest}_core_db"],
+                     float(numpy.max(core_db[inside])), 0.01, 0.0)
     worse, gain = worse_rest({rest: read[rest]["gain_db"] for rest in REST_POINTS})
     return {"dc_gain_db": gain, "dc_gain_at": worse, "gain_zero_db": read["zero"]["gain_db"],
             "gain_step_db": read["step"]["gain_db"], "core_zero_db": figures["zero_core_db"],
@@ -482,14 +485,15 @@ def values(point, load_pf=LOAD_PF, network=None):
     name, mos, res, cap, temp = point
     bench = network or bench_network(design_file.load(schematic.DESIGN))
     step = bench["input_step"]
-    last_ns = PERIOD_NS * (CM_CYCLES - 1) + PHI1_FALL_NS - CM_SAMPLE_BEFORE_NS
+    first_ns = PHI1_FALL_NS - CM_SAMPLE_BEFORE_NS
+    last_ns = PERIOD_NS * (CM_CYCLES - 1) + first_ns
     return {"@MOS@": mos, "@RES@": res, "@CAP@": cap, "@TEMP@": str(temp), "@LOAD@": f"{load_pf:g}p",
             "@NETLIST@": "ringamp.spice", "@CS@": f"{bench['cs']:g}p", "@CU@": f"{bench['cu']:g}p",
             "@CP@": f"{bench['cp']:g}p", "@CI@": f"{bench['ci']:g}p", "@CQ@": f"{bench['c_q']:.6g}p",
             "@VIN_P@": f"{VCM_V - step:g}", "@VIN_N@": f"{VCM_V + step:g}",
             "@FFROM@": f"{GAIN_SEARCH_HZ[0]:g}", "@FTO@": f"{GAIN_SEARCH_HZ[1]:g}",
             "@QINJ@": f"{CM_QINJ_FC:g}f", "@START@": f"{CM_START_MV / 1e3:g}",
-            "@STOP@": f"{PERIOD_NS * CM_CYCLES + 2:g}n", "@LAST@": f"{last_ns:g}n"}
+            "@STOP@": f"{PERIOD_NS * CM_CYCLES + 2:g}n", "@FIRST@": f"{first_ns:g}n", "@LAST@": f"{last_ns:g}n"}
 
 
 def cm_stimulus(run, step):
@@ -604,7 +608,7 @@ def window_variance(frequency_hz, density, window_s):
                  + density[0] * window_s ** 2 * frequency_hz[0])
 
 
-def cmfb_lines(figures, frequency_hz, density, cs_f, ci_f, osr, temp_c, t1_s=(PHI1_FALL_NS - 1.5) * 1e-9):
+def cmfb_lines(figures, frequency_hz, density, cs_f, ci_f, osr, temp_c, t1_s=T1_NS * 1e-9):
     """In-band input-referred lines (uVrms) of the resistive CMFB: the formula and two readings of .noise.
 
     The formula is the architecture's 8 alpha kT Ci / (Cs^2 OSR) with alpha = T1 / ((R_S + R_F) Ci).
@@ -612,7 +616,9 @@ def cmfb_lines(figures, frequency_hz, density, cs_f, ci_f, osr, temp_c, t1_s=(PH
     reading weights the whole sweep with the phase's window, so it sees the rise of the
     density where the resistor chains' own capacitance takes over.
     """
-    kt = BOLTZMANN * (temp_c + 273.15)
+    from dufringsizer.budget import lines  # the budget's benches import this module
+
+    kt = lines.BOLTZMANN * lines.kelvin(temp_c)
     r_s, r_f = figures["r_s_ohm"], figures["r_f_ohm"]
     alpha = t1_s / ((r_s + r_f) * ci_f)
     formula = 8 * alpha * kt * ci_f / (cs_f ** 2 * osr)
@@ -625,15 +631,15 @@ def cmfb_lines(figures, frequency_hz, density, cs_f, ci_f, osr, temp_c, t1_s=(PH
 
 def cmfb_noise(design, netlist=NETLIST, build=BUILD / "cmfb_noise", point=POINTS[1]):
     """The CMFB noise deck at one point, with the lines of the design's Cs and Ci at its cap corner."""
+    if "capacitors" not in design or "loop" not in design:
+        raise BenchError("the design file needs [capacitors] and [loop] for the CMFB noise lines")
     folder = runner.fresh_folder(build)
     shutil.copy(netlist, folder / "ringamp.spice")
-    figures, seconds = runner.run_deck(CMFB_NOISE, values(point, network=bench_network(design)), folder)
+    figures, seconds = runner.run_deck(DECKS["cmfb"], values(point, network=bench_network(design)), folder)
     frequency_hz, (density,) = runner.read_columns(folder / "cmfb_noise.txt", 1)
     for at, name in ((1e6, "density_1meg_a2hz"), (1e4, "density_10k_a2hz")):
         runner.agree(f"density at {at:g} Hz (A^2/Hz)", figures[name], float(numpy.interp(at, frequency_hz, density)),
                      0.0, 1e-4)
-    if "capacitors" not in design or "loop" not in design:
-        raise BenchError("the design file needs [capacitors] and [loop] for the CMFB noise lines")
     caps = design["capacitors"]
     cs = cmim_capacitance(caps["cs"]["w"], caps["cs"]["l"], point[3])
     ci = cmim_capacitance(caps["ci"]["w"], caps["ci"]["l"], point[3])

@@ -135,7 +135,7 @@ def fake_ngspice(step_outputs, figures=None, at_ns=EDGE_NS + 9.0, window_ns=(41.
             end = EDGE_NS + 200.0
             values.update({"zero_out_p": 0.5, "zero_out_n": 0.5, "step_out_p": numpy.interp(end, time_ns, outp),
                            "step_out_n": numpy.interp(end, time_ns, outn), "zero_gain_db": 60.0,
-                           "step_gain_db": 62.0})
+                           "step_gain_db": 62.0, "zero_core_db": 60.0, "step_core_db": 62.0})
             frequency = numpy.logspace(1, 10, 181)
             for rest, top in (("zero", 60.0), ("step", 62.0)):
                 gain = top - 10 * numpy.log10(1 + (frequency / 1e5) ** 2)

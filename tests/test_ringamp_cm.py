@@ -204,7 +204,8 @@ CURVES = {"zero": curve(61.9), "step": curve(63.2)}
 def test_a_confirmed_operating_point_gives_the_worse_gain():
     gains = ringamp.loop_gain(gain_figures(), RESET, TARGETS, CURVES)
     assert gains["dc_gain_db"] == pytest.approx(61.9, abs=0.01) and gains["dc_gain_at"] == "zero"
-    swapped = ringamp.loop_gain(gain_figures(zero_gain_db=63.2, step_gain_db=61.9), RESET, TARGETS,
+    swapped = ringamp.loop_gain(gain_figures(zero_gain_db=63.2, step_gain_db=61.9, zero_core_db=63.5,
+                                             step_core_db=62.2), RESET, TARGETS,
                                 {"zero": curve(63.2), "step": curve(61.9)})
     assert swapped["dc_gain_at"] == "step"
 
@@ -215,6 +216,7 @@ def test_a_confirmed_operating_point_gives_the_worse_gain():
     ({"step_hold_p_mv": 1.01}, "step_hold_p_mv"),
     ({"zero_sum_n_mv": -1.01}, "zero_sum_n_mv"),
     ({"step_gain_db": 63.2 + 0.02}, "top of the gain at the step rest point"),
+    ({"zero_core_db": 62.2 - 0.02}, "top of the core gain at the zero rest point"),
 ])
 def test_a_wrong_operating_point_or_gain_fails(changes, message):
     with pytest.raises(ringamp.BenchError, match=message):

@@ -87,7 +87,7 @@ sqnv qn vcm phi2 0 switch
 set num_threads=1
 tran 20p @STOP@
 let vc = (v(outp)+v(outn))/2
-meas tran cm_first find vc at=11.1n
+meas tran cm_first find vc at=@FIRST@
 meas tran cm_last find vc at=@LAST@
 let cm_first_mv = 1000*(cm_first-0.6)
 let cm_last_mv = 1000*(cm_last-0.6)
