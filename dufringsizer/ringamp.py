@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 
 from dufringsizer import design as design_file
-from dufringsizer import runner, schematic
+from dufringsizer import clocked, runner, schematic
 from dufringsizer.devices import DeviceError, cmim_capacitance
 from dufringsizer.runner import BenchError, Refused
 
@@ -124,6 +124,11 @@ def feedback(network):
     """
     total = sum(network[name] for name in ("cs", "cu", "cp", "ci")) + 2 * network["c_q"]
     return network["ci"] / total
+
+
+def summing_gain(network):
+    """Summing node to input, g: all the capacitance on a summing node but Ci, over Cs."""
+    return (network["cs"] + network["cu"] + network["cp"] + 2 * network["c_q"]) / network["cs"]
 
 
 def alpha_hand(network, r_s_ohm, r_f_ohm, t1_ns=T1_NS):
@@ -396,12 +401,12 @@ def cm_fit(errors, fit_from=CM_FIT_FROM, last=CM_LAST):
 def misses(row):
     """The sizing bounds that a measured point misses, in words.
 
-    The quiet run carries the stated disturbance, so alpha and the steady error are
-    bounded there; the signal run is held to the cm_error row's 20 mV.
+    The 9 ns error is bounded in clocked operation only: a step from a DC reset
+    is compared against the wrong reference (design review N2). The quiet run
+    carries the stated disturbance, so alpha and the steady error are bounded
+    there; the signal run is held to the cm_error row's 20 mV.
     """
-    found = []
-    if abs(row["error_mv"]) > ERROR_MAX_MV:
-        found.append(f"error at {ERROR_AFTER_NS:g} ns {row['error_mv']:+.2f} mV")
+    found = clocked.misses(row)
     if row["dc_gain_db"] < GAIN_MIN_DB:
         found.append(f"loop-probe gain {row['dc_gain_db']:.1f} dB")
     if row["quiet_fit"] != "one decay":
@@ -454,29 +459,43 @@ def legs(values, swing):
     return count
 
 
-def tail(path, swing_mv=LIMIT_CYCLE_MV):
-    """Peak-to-peak (mV) and zigzag legs over the tail of each output, their difference and common mode.
+def tail_window(time_ns, signals, start, stop, swing_mv=LIMIT_CYCLE_MV):
+    """Peak-to-peak (mV) and zigzag legs of each signal (V) over start to stop, and the signals that cycle.
 
     Legs are also counted with the straight-line fit taken out, so that an oscillation riding on a
     steady creep still counts. The fit bends a lone overshoot into more moves, hence the higher count.
     """
-    time_ns, vectors, edge = step_waveform(path)
-    outp, outn = vectors["outp"], vectors["outn"]
-    start, stop = edge + TAIL_AFTER_NS[0], edge + TAIL_AFTER_NS[1]
     window = (time_ns >= start) & (time_ns <= stop)
     if window.sum() < 10 or time_ns[-1] < stop:
-        raise BenchError(f"{path} does not reach the end of the tail at {stop:g} ns")
-    signals = {"vd": outp - outn, "vc": (outp + outn) / 2, "outp": outp, "outn": outn}
-    result = {}
+        raise BenchError(f"the waveform does not reach the end of the window {start:g} to {stop:g} ns")
+    readings, cycling = {}, []
     for name, values in signals.items():
         values = values[window] * 1e3
         slope, offset = numpy.polyfit(time_ns[window], values, 1)
         residue = values - (slope * time_ns[window] + offset)
-        result[f"tail_{name}_pp_mv"] = float(values.max() - values.min())
-        result[f"tail_{name}_legs"] = legs(values, swing_mv)
-        result[f"tail_{name}_legs_flat"] = legs(residue, swing_mv)
-    result["limit_cycle"] = any(result[f"tail_{name}_legs"] >= LIMIT_CYCLE_LEGS
-                                or result[f"tail_{name}_legs_flat"] >= LIMIT_CYCLE_LEGS_FLAT for name in signals)
+        readings[name] = {"pp_mv": float(values.max() - values.min()), "legs": legs(values, swing_mv),
+                          "legs_flat": legs(residue, swing_mv)}
+        if readings[name]["legs"] >= LIMIT_CYCLE_LEGS or readings[name]["legs_flat"] >= LIMIT_CYCLE_LEGS_FLAT:
+            cycling.append(name)
+    return readings, cycling
+
+
+def tail(path, swing_mv=LIMIT_CYCLE_MV):
+    """Peak-to-peak (mV) and zigzag legs over the tail of each output, their difference and common mode."""
+    time_ns, vectors, edge = step_waveform(path)
+    outp, outn = vectors["outp"], vectors["outn"]
+    start, stop = edge + TAIL_AFTER_NS[0], edge + TAIL_AFTER_NS[1]
+    signals = {"vd": outp - outn, "vc": (outp + outn) / 2, "outp": outp, "outn": outn}
+    try:
+        readings, cycling = tail_window(time_ns, signals, start, stop, swing_mv)
+    except BenchError:
+        raise BenchError(f"{path} does not reach the end of the tail at {stop:g} ns") from None
+    result = {}
+    for name, reading in readings.items():
+        result[f"tail_{name}_pp_mv"] = reading["pp_mv"]
+        result[f"tail_{name}_legs"] = reading["legs"]
+        result[f"tail_{name}_legs_flat"] = reading["legs_flat"]
+    result["limit_cycle"] = bool(cycling)
     return result
 
 
@@ -573,6 +592,10 @@ def run_point(point, netlist=NETLIST, build=BUILD, load_pf=LOAD_PF, network=None
             result[f"{run}_cycles_mv"] = [round(float(value), 3) for value in errors]
         except BenchError as error:
             raise BenchError(f"{point[0]} cm {run}: {error}") from None
+    try:
+        result.update(clocked.run_point(folder, tokens, summing_gain(network), network["ci"] / network["cs"]))
+    except BenchError as error:
+        raise BenchError(f"{point[0]} clocked: {error}") from None
     # the hand figures, with the resistors that the cmfb deck measures at this point
     r_s, r_f = figures["cmfb"]["r_s_ohm"], figures["cmfb"]["r_f_ohm"]
     result.update(r_s_ohm=r_s, r_f_ohm=r_f, alpha_hand=alpha_hand(network, r_s, r_f),
@@ -740,9 +763,32 @@ GAIN_HEADER = ("| Point | MOS, res, cap, temp | Error at 9 ns (mV) | Loop-probe 
                "| Misses |")
 
 
+def _cycling(tail, cycling):
+    """Peak-to-peak of the differential and common mode, with the signals that count as a limit cycle."""
+    figures = f"{tail['d']['pp_mv']:.2f} / {tail['c']['pp_mv']:.2f}"
+    return f"{figures}, limit cycle" if cycling else figures
+
+
+def _clocked_row(row):
+    return (f"| {row['point']} | {_corner(row)} | {row['error_mv']:+.2f} | {row['clocked_error_mv']:+.2f} "
+            f"| {row['residue_mv']:+.2f} ({row['residue_cycle']}) | {row['residue_cm_mv']:+.2f} "
+            f"| {_cycling(row['reset_core_tail'], [])} | {_cycling(row['reset_tail'], row['reset_cycling'])} "
+            f"| {_cycling(row['amplify_tail'], row['amplify_cycling'])} "
+            f"| {row['memory_worst_mv']:+.2f} ({row['memory_worst_cycle']}) | {row['memory_spread_mv']:.2f} "
+            f"| {'; '.join(clocked.misses(row)) or 'none'} |")
+
+
+CLOCKED_HEADER = ("| Point | MOS, res, cap, temp | Error at 9 ns from a DC reset (mV) | Clocked error at 9 ns (mV) "
+                  "| Reset residue, input-referred (mV, cycle) | Residue, core-input cm (mV) "
+                  "| Long reset, core input p-p diff / cm (mV) | Long reset, outputs p-p diff / cm (mV) "
+                  "| Long phi1, outputs p-p diff / cm (mV) | Memory, worst (mV, cycle) | Memory spread (mV) "
+                  "| Clocked misses |")
+
+
 def table(results):
-    """The step and operating-point table, then the gain and common-mode table, one row a point."""
-    return "\n".join(_rows(results, STEP_HEADER, _step_row) + [""] + _rows(results, GAIN_HEADER, _gain_row))
+    """The step and operating-point table, the gain and common-mode table and the clocked table, a row a point."""
+    return "\n".join(_rows(results, STEP_HEADER, _step_row) + [""] + _rows(results, GAIN_HEADER, _gain_row)
+                     + [""] + _rows(results, CLOCKED_HEADER, _clocked_row))
 
 
 def main(argv=None):
@@ -803,8 +849,9 @@ def main(argv=None):
     refused = [row for row in results if isinstance(row, Refused)]
     if measured:
         seconds = {deck: max(row[f"{deck}_seconds"] for row in measured)
-                   for deck in list(DECKS) + [f"cm_{run}" for run in CM_RUNS]}
-        print(f"\n{len(measured)} points in {time.monotonic() - start:.0f} s with {workers} workers, "
+                   for deck in list(DECKS) + [f"cm_{run}" for run in CM_RUNS] + ["clocked", "twin", "settled"]}
+        print(f"\n{clocked.summary(measured)}")
+        print(f"{len(measured)} points in {time.monotonic() - start:.0f} s with {workers} workers, "
               f"slowest run per deck: " + ", ".join(f"{deck} {value:.1f} s" for deck, value in seconds.items()))
     for row in refused:
         print(f"sizing: {row.point} refused: {row.reason}", file=sys.stderr)

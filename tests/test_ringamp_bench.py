@@ -6,9 +6,12 @@ from pathlib import Path
 import numpy
 import pytest
 
-from dufringsizer import design, ringamp, runner
+from dufringsizer import clocked, design, ringamp, runner
+
+import clocked_waves
 
 EDGE_NS = 1.5  # phi1 edge of the synthetic waveforms, as in the step deck
+SHORT_STEPS = Path(__file__).resolve().parent / "cases" / "clocked_steps_short.csv"
 
 
 def clock(time_ns, edges_ns=(EDGE_NS,), width_ns=None):
@@ -142,6 +145,12 @@ def fake_ngspice(step_outputs, figures=None, at_ns=EDGE_NS + 9.0, window_ns=(41.
                 numpy.savetxt(folder / f"loopgain_{rest}.txt", numpy.column_stack([frequency, gain, frequency, gain]))
         elif deck_name == "ringamp_cmfb_noise.sp":
             values.update({"r_s_ohm": 2.0e6, "r_f_ohm": 2.0e6})
+        elif deck_name.startswith(("ringamp_clocked", "ringamp_settled")):
+            schedule = clocked_waves.schedule_of(deck_name)
+            changes = [cycle.charge_v for cycle in schedule.cycles]
+            residues = [0.05e-3] * (len(changes) - 1)
+            wave = deck_name.replace("ringamp_", "").replace(".sp", ".txt")
+            values.update(clocked_waves.write(folder / wave, schedule, changes, residues))
         elif deck_name.startswith("ringamp_cm_"):
             errors = cm_decay(ringamp.CM_CYCLES)
             write_cm_waveform(folder / deck_name.replace("ringamp_", "").replace(".sp", ".txt"), errors)
@@ -175,6 +184,7 @@ def settling(time_ns):
 
 def run_fake(tmp_path, monkeypatch, outputs=settling, **options):
     monkeypatch.setattr(runner, "run", fake_ngspice(outputs, **options))
+    monkeypatch.setattr(clocked, "STEPS", SHORT_STEPS)
     netlist = tmp_path / "ringamp.spice"
     netlist.write_text("")
     return ringamp.run_point(ringamp.POINTS[1], netlist, tmp_path)
@@ -372,7 +382,8 @@ def test_a_refused_point_is_recorded_and_the_others_go_on(tmp_path, monkeypatch,
         if point[0] == "tt_27":
             raise ringamp.BenchError("tt_27 step: long-phase output 0 V is not the 0.3 V step")
         return dict(row(False, 0.2981), point=point[0], reset_seconds=0.2, step_seconds=9.0, cycle_seconds=4.0,
-                    loopgain_seconds=0.6, cmfb_seconds=0.3, cm_signal_seconds=30.0, cm_quiet_seconds=30.0)
+                    loopgain_seconds=0.6, cmfb_seconds=0.3, cm_signal_seconds=30.0, cm_quiet_seconds=30.0,
+                    clocked_seconds=35.0, twin_seconds=34.0, settled_seconds=2.5)
     monkeypatch.setattr(ringamp, "run_point", point)
     monkeypatch.setattr(ringamp, "BUILD", tmp_path)
     monkeypatch.setattr(ringamp.schematic, "checked_netlist", lambda design: Path("ringamp.spice"))
@@ -489,7 +500,11 @@ def row(limit_cycle, final):
             "tail_vd_pp_mv": 0.2, "tail_vc_pp_mv": 1.5, "limit_cycle": limit_cycle, "supply_ua": 100.0,
             "cycle_supply_ua": 120.0, "vd_end": final, "feedback": 4 / 12.3, "gain_zero_db": 60.0,
             "gain_step_db": 62.0, "dc_gain_db": 60.0, "core_zero_db": 60.3, "hand_gain_db": 60.4,
-            "pole_zero_hz": 9e4, "alpha_hand": 0.2, "misses": [],
+            "pole_zero_hz": 9e4, "alpha_hand": 0.2, "misses": [], "clocked_error_mv": 0.4, "residue_mv": 0.1,
+            "residue_cycle": 2, "residue_cm_mv": 0.3, "memory_worst_mv": -0.2, "memory_worst_cycle": 3,
+            "memory_spread_mv": 0.3, "reset_cycling": [], "amplify_cycling": [],
+            **{f"{phase}_tail": {name: {"pp_mv": 0.1, "legs": 0, "legs_flat": 0} for name in "pndc"}
+               for phase in ("reset", "reset_core", "amplify")},
             **{f"{run}_{key}": value for run in ringamp.CM_RUNS for key, value in
                {"fit": "one decay", "alpha": 0.137, "cm_step_mv": -1.23, "cm_steady_mv": -9.0,
                 "cm_measured_mv": -5.3, "cm_error_mv": -9.0}.items()}}
@@ -539,19 +554,31 @@ def test_garbled_or_negative_load_is_refused(load):
 # FIGURE
 def test_figure_of_the_eleven_steps(tmp_path):
     from dufringsizer import ringamp_figure
+    _, charges = clocked.read_steps()
+    twin = clocked.twin_schedule(charges)
     for point in ringamp.POINTS:
         folder = tmp_path / point[0]
         folder.mkdir()
         waveform(folder, 0.5, 20.0)
         for run in ringamp.CM_RUNS:
             write_cm_waveform(folder / f"cm_{run}.txt", cm_decay(ringamp.CM_CYCLES))
-    out, cm_out = tmp_path / "step.png", tmp_path / "cm.png"
-    assert ringamp_figure.main(["--build", str(tmp_path), "--out", str(out), "--cm-out", str(cm_out)]) == 0
-    assert out.read_bytes()[:4] == b"\x89PNG"
-    assert cm_out.read_bytes()[:4] == b"\x89PNG"
+        clocked_waves.write(folder / "clocked_twin.txt", twin, charges[:2], residues_v=[5e-3])
+    records = [{"point": point[0], "memory_mv": [0.0] + [1.0] * (len(charges) - 1)} for point in ringamp.POINTS]
+    (tmp_path / "results.json").write_text(json.dumps(records))
+    out, cm_out, clocked_out = tmp_path / "step.png", tmp_path / "cm.png", tmp_path / "clocked.png"
+    arguments = ["--build", str(tmp_path), "--out", str(out), "--cm-out", str(cm_out), "--clocked-out", str(clocked_out)]
+    assert ringamp_figure.main(arguments) == 0
+    for path in (out, cm_out, clocked_out):
+        assert path.read_bytes()[:4] == b"\x89PNG"
+    # a record without a point's memory, or no record, fails the figure
+    (tmp_path / "results.json").write_text(json.dumps(records[1:]))
+    assert ringamp_figure.main(arguments) == 1
+    (tmp_path / "results.json").unlink()
+    assert ringamp_figure.main(arguments) == 1
+    (tmp_path / "results.json").write_text(json.dumps(records))
     # a point without its common-mode waveforms fails the figure
     (tmp_path / "ff_125" / "cm_quiet.txt").unlink()
-    assert ringamp_figure.main(["--build", str(tmp_path), "--out", str(out), "--cm-out", str(cm_out)]) == 1
+    assert ringamp_figure.main(arguments) == 1
 
 
 def test_figure_refuses_a_missing_or_dead_point(tmp_path, capsys):

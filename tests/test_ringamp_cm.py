@@ -117,7 +117,11 @@ def point(**changes):
 
 
 @pytest.mark.parametrize("changes, missed", [
-    ({"error_mv": 1.001}, "error at 9 ns"), ({"error_mv": -1.001}, "error at 9 ns"), ({"error_mv": 0.999}, None),
+    ({"clocked_error_mv": 1.001}, "clocked error at 9 ns"), ({"clocked_error_mv": -1.001}, "clocked error at 9 ns"),
+    ({"clocked_error_mv": 0.999}, None), ({"residue_mv": -0.201}, "reset residue"), ({"residue_mv": 0.199}, None),
+    ({"reset_cycling": ["core d"]}, "limit cycle in reset"), ({"amplify_cycling": ["c"]}, "limit cycle in phi1"),
+    # a step from a DC reset has the wrong reference (design review N2), so its error is printed, not bounded
+    ({"error_mv": 1.5}, None),
     ({"dc_gain_db": 54.99}, "loop-probe gain"), ({"dc_gain_db": 55.01}, None),
     ({"quiet_alpha": 0.0999}, "quiet alpha"), ({"quiet_alpha": 0.1001}, None),
     ({"quiet_cm_steady_mv": 10.01}, "quiet steady"), ({"quiet_cm_steady_mv": -10.01}, "quiet steady"),
