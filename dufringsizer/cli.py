@@ -117,9 +117,9 @@ def budget(arguments):
     print()
     print(f"chosen: {sizing.describe(chosen.capacitors)}, {sizing.capacitance_a_half(chosen.capacitors) * 1e12:.2f} "
           f"pF a half")
-    print(report.table(chosen, limit))
+    print(report.table(chosen, limit, loop.osr))
     print()
-    print(report.points_table(chosen))
+    print(report.points_table(chosen, loop.osr))
     seconds = max(max(row.values()) for row in chosen.seconds_per_deck.values())
     print(f"\nslowest deck {seconds:.2f} s; {len(rounds)} rounds of {len(chosen.lines)} points")
     report.record(chosen, benches.BUILD / "budget.json")
@@ -128,10 +128,14 @@ def budget(arguments):
           f"{benches.BUILD / 'trrandom'}")
     meets_target = chosen.worst_uvrms <= sizing.SIZING_TARGET_UVRMS
     today = datetime.date.today().isoformat()
-    why = (f"Sized to {sizing.SIZING_TARGET_UVRMS:g} uVrms at the worst point on the static .noise lines: "
-           f"{chosen.worst} reads {chosen.worst_uvrms:.1f} uVrms"
-           + ("" if meets_target else ", which misses the sizing target")
-           + f" (dufringsizer budget, {today}; the noise budget notes hold the transient comparison).")
+    lines_used = "the .noise lines with the final-approach amplifier line"
+    if meets_target:
+        why = (f"Sized to {sizing.SIZING_TARGET_UVRMS:g} uVrms at the worst point on {lines_used}: "
+               f"{chosen.worst} reads {chosen.worst_uvrms:.1f} uVrms")
+    else:
+        why = (f"No set met {sizing.SIZING_TARGET_UVRMS:g} uVrms at the worst point on {lines_used}; "
+               f"with these sizes {chosen.worst} reads {chosen.worst_uvrms:.1f} uVrms")
+    why += f" (dufringsizer budget, {today}; the noise budget notes hold the transient comparisons)."
     if arguments.write:
         report.write(arguments.config, chosen.capacitors, why)
         print(f"[capacitors] and [ringamp] c_c written to {arguments.config}")

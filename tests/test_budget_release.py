@@ -9,7 +9,7 @@ from dufringsizer.budget import benches, report
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "release_check.sp"
 NETLIST = ROOT / "build" / "netlist" / "ringamp.spice"
-FIGURES = ("gain1", "c_core", "c_cc", "c_sum_switch", "c_hand", "v_before", "v_after", "c_step")
+FIGURES = ("gain1", "c_core", "c_cc", "c_sum_switch", "c_correction", "c_hand", "v_before", "v_after", "c_step")
 
 CHARGE_C = 2e-17
 START_S = 0.5e-9

@@ -6,7 +6,10 @@
 * and summing node to vcm, where the phi2e switch leaves it. At 1 kHz each reads
 * 6 TOhm against 32 MOhm of 5 pF, so they are open over the integrated band.
 * The ring amplifier is the probed copy of the cell, with zero-volt sources in
-* series with C_C (core side) and with the reset switch.
+* series with C_C (core side) and with the reset switch. The correction branch's
+* driven plates sit on the outputs, as in phi1. A DC current drawn from each
+* output holds stage 3 where it conducts on the final approach of a step; at
+* zero it gives the static rest point.
 .lib cornerMOSlv.lib @MOS@
 .lib cornerRES.lib @RES@
 .lib cornerCAP.lib @CAP@
@@ -40,11 +43,19 @@ cpn sumn 0 @CP@
 iqp 0 sump dc 0 ac 0
 iqn 0 sumn dc 0 ac 0
 
+* COMMON-MODE CHARGE CORRECTION
+xcqpp outp sump cap_cmim w=@CQ_W@u l=@CQ_L@u
+xcqpn outn sump cap_cmim w=@CQ_W@u l=@CQ_L@u
+xcqnp outp sumn cap_cmim w=@CQ_W@u l=@CQ_L@u
+xcqnn outn sumn cap_cmim w=@CQ_W@u l=@CQ_L@u
+
 * INTEGRATING CAPACITORS AND LOAD
 xcip sump outp cap_cmim w=@CI_W@u l=@CI_W@u
 xcin sumn outn cap_cmim w=@CI_W@u l=@CI_W@u
 clp outp 0 @LOAD@
 cln outn 0 @LOAD@
+ihp outp 0 dc @HOLD_P@
+ihn outn 0 dc @HOLD_N@
 
 * DIFFERENTIAL CI VOLTAGE AT THE CAPACITORS' INNER NODES
 eci1 ci1 0 outp xcip.1 1
@@ -57,7 +68,7 @@ alter vinp ac=0.5
 alter vinn ac=-0.5
 noise v(ci) vinp dec 20 1k 100G 1
 setplot noise1
-write phi1_noise.raw
+write @RAW@
 * the same noise referred to the differential core input, for the trnoise source
 alter vinp ac=0
 alter vinn ac=0
@@ -82,17 +93,32 @@ let sum_n = v(sumn)
 let i1_p_ua = 1e6*@n.xdut.xmn1p.nsg13_lv_nmos[ids]
 let i1_n_ua = 1e6*@n.xdut.xmn1n.nsg13_lv_nmos[ids]
 let supply_ua = -1e6*i(vdd)
-print out_p out_n hold_p_mv hold_n_mv sum_p sum_n i1_p_ua i1_n_ua supply_ua
+let i3_p_ua = 1e6*(@n.xdut.xmp3p.nsg13_lv_pmos[ids]-@n.xdut.xmn3p.nsg13_lv_nmos[ids])
+let i3_n_ua = 1e6*(@n.xdut.xmp3n.nsg13_lv_pmos[ids]-@n.xdut.xmn3n.nsg13_lv_nmos[ids])
+let gm1_p = @n.xdut.xmp1p.nsg13_lv_pmos[gm]+@n.xdut.xmn1p.nsg13_lv_nmos[gm]
+let gm1_n = @n.xdut.xmp1n.nsg13_lv_pmos[gm]+@n.xdut.xmn1n.nsg13_lv_nmos[gm]
+print out_p out_n hold_p_mv hold_n_mv sum_p sum_n i1_p_ua i1_n_ua supply_ua i3_p_ua i3_n_ua gm1_p gm1_n
 ac lin 1 @FREF@ @FREF@
 let h_in = mag(v(ci))
-print h_in
+let probe_in = mag(v(bsp)-v(bsn))
+print h_in probe_in
 alter vinp ac=0
 alter vinn ac=0
 alter vccp ac=0.5
 alter vccn ac=-0.5
 ac lin 1 @FREF@ @FREF@
 let h_cc = mag(v(ci))
-print h_cc
+let probe_cc = mag(v(ccp)-v(ap)-v(ccn)+v(an))
+print h_cc probe_cc
+* each half's transfer over frequency, for the hand figure of the amplifier line
+alter vccp ac=1
+alter vccn ac=0
+ac dec 20 @FREF@ 10G
+wrdata @CORE_AC@_p.txt mag(v(ci))
+alter vccp ac=0
+alter vccn ac=1
+ac dec 20 @FREF@ 10G
+wrdata @CORE_AC@_n.txt mag(v(ci))
 alter vccp ac=0
 alter vccn ac=0
 alter iqp ac=0.5

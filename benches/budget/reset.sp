@@ -4,7 +4,8 @@
 * inner node, is the sample that the reset leaves on C_C.
 * xrel: the summing node as the phi2e switch releases it, with the reset already
 * open. An AC current into each summing node gives the capacitance that the
-* release samples, Cp with the off switch and C_C in series with the core input.
+* release samples: Cp, the correction branch, whose driven plates phi2 still holds
+* at vcm, the off switch, and C_C in series with the core input.
 * A DC-only inductor from core output to core input holds its operating point.
 .lib cornerMOSlv.lib @MOS@
 .lib cornerRES.lib @RES@
@@ -38,6 +39,8 @@ lrp relop rap 1e9
 lrn relon ran 1e9
 crp relp 0 @CP@
 crn reln 0 @CP@
+xcqrp vcm relp cap_cmim w=@CQ_W@u l=@CQ_L@u m=2
+xcqrn vcm reln cap_cmim w=@CQ_W@u l=@CQ_L@u m=2
 xswp vcm zero relp 0 sg13_lv_nmos w=@SUM_W@u l=0.13u ng=@SUM_NG@
 xswn vcm zero reln 0 sg13_lv_nmos w=@SUM_W@u l=0.13u ng=@SUM_NG@
 irp 0 relp dc 0 ac 0

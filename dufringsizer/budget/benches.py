@@ -47,11 +47,20 @@ DECKS = {
         "v2_rst"), 0.37),
     "phi1": runner.Deck(BENCHES / "phi1.sp", (
         "out_p", "out_n", "hold_p_mv", "hold_n_mv", "sum_p", "sum_n", "i1_p_ua", "i1_n_ua", "supply_ua", "h_in",
-        "h_cc", "h_q", "core_density_v2hz"), 0.62),
+        "h_cc", "h_q", "core_density_v2hz", "i3_p_ua", "i3_n_ua", "gm1_p", "gm1_n", "probe_in", "probe_cc"), 0.62),
     "reset": runner.Deck(BENCHES / "reset.sp", (
         "rest_p", "rest_n", "hold_p_mv", "hold_n_mv", "release_hold_p_mv", "i1_p_ua", "i1_n_ua", "c_release"),
         1.17),
 }
+# FINAL APPROACH
+# The amplifier line is read with stage 3 held at the current that it carries when the
+# differential output enters, for good, this band about its value at the end of phi1
+# in the noiseless one-cycle transient. The rule is fixed, not fitted to a point.
+APPROACH_BAND_MV = 1.0
+PHI1_READ_BEFORE_NS = 0.05  # the transient deck reads Ci at 19.9 ns, phi1 starts to fall at 19.95 ns
+TRANSIENT_VECTORS = ("outp", "outn", "i3p", "i3n", "phi1")
+HELD_TOLERANCE_UA = 0.1  # the held stage 3 current against the drawn current, besides 2%
+
 # white region of the core's input-referred noise, above the flicker corner and below the
 # frequencies where the loop's transfer has fallen away
 CORE_BAND_HZ = (25e6, 400e6)
@@ -128,6 +137,9 @@ def tokens(point, capacitors, design):
     name, mos, res, cap, temp = point
     reset = design["ringamp"]["mn_reset"]
     ng, finger = mos_fingers(reset["w"], reset["l"])
+    if "correction" not in design:
+        raise BenchError("the design file has no [correction] section for the common-mode branch")
+    c_q = design["correction"]["c_q"]
     values = {
         "@MOS@": mos, "@RES@": res, "@CAP@": cap, "@TEMP@": str(temp),
         "@NETLIST@": "ringamp_probed.spice",
@@ -137,6 +149,9 @@ def tokens(point, capacitors, design):
         "@FREF@": f"{F_REFERENCE_HZ:g}", "@FRELEASE@": f"{FS_HZ:g}",
         "@CORE_FROM@": f"{CORE_BAND_HZ[0]:g}", "@CORE_TO@": f"{CORE_BAND_HZ[1]:g}",
         "@RST_W@": f"{ng * finger:g}", "@RST_L@": f"{reset['l']:g}", "@RST_NG@": str(ng),
+        "@CQ_W@": f"{c_q['w']:g}", "@CQ_L@": f"{c_q['l']:g}",
+        "@HOLD_P@": "0", "@HOLD_N@": "0", "@RAW@": "phi1_noise.raw", "@CORE_AC@": "phi1_core_ac",
+        "@WAVE@": "transient.txt",
     }
     values.update(_switch_tokens())
     return values
@@ -199,20 +214,66 @@ def _check_range(where, value, low, high):
         raise BenchError(f"{where} = {value:g} lies outside {low:g} to {high:g}")
 
 
-def check_operating_point(point, phi1, reset):
+def approach_current(path, band_mv=APPROACH_BAND_MV):
+    """Net stage 3 current of each half (A, into its output) as the output enters its last band.
+
+    The differential output must leave the band about its value at the end of
+    phi1 after phi1 rises, or the transient held no step to approach.
+    """
+    from dufringsizer.ringamp import falling_edges, rising_edges
+
+    time_s, columns = runner.read_columns(path, len(TRANSIENT_VECTORS))
+    time_ns, vectors = time_s * 1e9, dict(zip(TRANSIENT_VECTORS, columns))
+    try:
+        rises, falls = rising_edges(time_ns, vectors["phi1"]), falling_edges(time_ns, vectors["phi1"])
+    except BenchError:
+        rises, falls = [], []
+    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+        raise BenchError(f"{path} holds {len(rises)} rises and {len(falls)} falls of phi1, not one phase")
+    end = falls[0] - PHI1_READ_BEFORE_NS
+    differential = vectors["outp"] - vectors["outn"]
+    final = float(numpy.interp(end, time_ns, differential))
+    inside = numpy.nonzero((time_ns >= rises[0]) & (time_ns <= end))[0]
+    outside = inside[numpy.abs(differential[inside] - final) * 1e3 > band_mv]
+    if not len(outside):
+        raise BenchError(f"{path}: the output never leaves the {band_mv:g} mV band about its final value in phi1")
+    last = outside[-1]
+    if last + 1 >= len(time_ns) or time_ns[last + 1] > end:
+        raise BenchError(f"{path}: the output is still outside the {band_mv:g} mV band at the end of phi1")
+    # crossing of the band's edge between the last sample outside and the next
+    distance = numpy.abs(differential - final) * 1e3 - band_mv
+    fraction = distance[last] / (distance[last] - distance[last + 1])
+    enter = float(time_ns[last] + fraction * (time_ns[last + 1] - time_ns[last]))
+    return {"enter_ns": enter - rises[0],
+            "i3_p": float(numpy.interp(enter, time_ns, vectors["i3p"])),
+            "i3_n": float(numpy.interp(enter, time_ns, vectors["i3n"]))}
+
+
+def check_held(point, approach, figures):
+    """The held deck's stage 3 must carry the drawn current, in the sense the transient gave."""
+    for side in "pn":
+        drawn, held = 1e6 * approach[f"i3_{side}"], figures[f"i3_{side}_ua"]
+        if abs(held - drawn) > HELD_TOLERANCE_UA + 0.02 * abs(drawn):
+            raise BenchError(f"{point}: stage 3 of the {side} half carries {held:.3f} uA in the held phi1 deck "
+                             f"against {drawn:.3f} uA drawn from its output")
+
+
+def check_operating_point(point, phi1, reset, approach=None):
     """Fail on an operating point that the DC-only elements did not hold (design review R4)."""
-    for figures, deck in ((phi1, "phi1"), (reset, "reset")):
+    decks = ((phi1, "phi1"), (reset, "reset")) + (((approach, "phi1 held"),) if approach else ())
+    for figures, deck in decks:
         for key in ("hold_p_mv", "hold_n_mv"):
             _check_range(f"{point} {deck} {key}", abs(figures[key]), 0.0, HOLD_MV)
         for key in ("i1_p_ua", "i1_n_ua"):
             _check_range(f"{point} {deck} {key}", figures[key], *STAGE1_RANGE_UA)
     _check_range(f"{point} reset release_hold_p_mv", abs(reset["release_hold_p_mv"]), 0.0, HOLD_MV)
-    for key in ("out_p", "out_n"):
-        _check_range(f"{point} phi1 {key}", phi1[key], *OUTPUT_RANGE_V)
+    for figures, deck in ((phi1, "phi1"),) + (((approach, "phi1 held"),) if approach else ()):
+        for key in ("out_p", "out_n"):
+            _check_range(f"{point} {deck} {key}", figures[key], *OUTPUT_RANGE_V)
+        for key in ("sum_p", "sum_n"):
+            _check_range(f"{point} {deck} {key}", figures[key], 0.59, 0.61)
     for key in ("rest_p", "rest_n"):
         _check_range(f"{point} reset {key}", reset[key], *OUTPUT_RANGE_V)
-    for key in ("sum_p", "sum_n"):
-        _check_range(f"{point} phi1 {key}", phi1[key], 0.59, 0.61)
 
 
 def run_point(point, capacitors, design, netlist_text, build):
@@ -224,9 +285,25 @@ def run_point(point, capacitors, design, netlist_text, build):
     decks = {}
     for name, deck in DECKS.items():
         decks[name], seconds[name] = runner.run_deck(deck, values, folder)
-    check_operating_point(point[0], decks["phi1"], decks["reset"])
+
+    # noiseless one-cycle transient, then phi1 with stage 3 held where it stood on the final approach
+    from dufringsizer.budget import trnoise
+    (folder / "silent.inc").write_text(trnoise.silent_include())
+    _, seconds["transient"] = runner.run_deck(trnoise.DECK, dict(values, **{"@SOURCES@": "silent.inc",
+                                                                             "@SEED@": "0"}), folder)
+    approach = approach_current(folder / "transient.txt")
+    held = {"@HOLD_P@": f"{approach['i3_p']:.6g}", "@HOLD_N@": f"{approach['i3_n']:.6g}",
+            "@RAW@": "phi1_held_noise.raw", "@CORE_AC@": "phi1_held_core_ac"}
+    runner.write(DECKS["phi1"].template, dict(values, **held), folder, "phi1_held.sp")
+    decks["held"], seconds["held"] = runner.run(folder, "phi1_held.sp", DECKS["phi1"].figures,
+                                                DECKS["phi1"].guard_s)
+    check_held(point[0], approach, decks["held"])
+    check_operating_point(point[0], decks["phi1"], decks["reset"], decks["held"])
     result["switches"] = decks["switches"]
     result["phi1"] = dict(decks["phi1"], noise=split_noise(folder / "phi1_noise.raw"))
+    result["held"] = dict(decks["held"], noise=split_noise(folder / "phi1_held_noise.raw"), **approach)
+    c_q = design["correction"]["c_q"]
+    result["c_q"] = cmim_capacitance(c_q["w"], c_q["l"], point[3])
     result["reset"] = dict(decks["reset"], noise=split_noise(folder / "reset_noise.raw"))
     result["seconds"] = seconds
     return result

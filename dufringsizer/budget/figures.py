@@ -2,6 +2,8 @@
 
     make budget            measures and sizes (build/budget/budget.json and the run folders)
     make budget-trnoise    the transient comparisons (build/budget/trnoise_*.json)
+    make amplifier-line    the amplifier line against the one-cycle transient (build/budget/line_check.json)
+    make clocked-noise     the clocked noise runs (build/budget/clocked_*.json)
     make budget-report     writes doc/budget/figures.md, lines.png and densities.png from them
 
 Every figure names the command and the date of the run that made it.
@@ -131,13 +133,79 @@ def trnoise_rows():
     return head + "\n".join(rows) + "\n"
 
 
+def line_check_rows(path=benches.BUILD / "line_check.json"):
+    path = Path(path)
+    if not path.exists():
+        return "No amplifier-line check has been run (make amplifier-line).\n"
+    results = json.loads(path.read_text())
+    head = ("| Point | Stage 3 held, p / n (uA) | Last mV entered (ns) | Amplifier line, final approach / static "
+            "(uVrms in band) | Transient (uVrms a cycle) | C_C, amplifier and CMFB lines (uVrms a cycle) "
+            "| Difference (dB) | 2 sigma (dB) | Static lines' difference (dB) | Within 1.5 dB |\n"
+            + "|---" * 10 + "|\n")
+    rows = [f"| {row['point']} | {row['held_current_ua'][0]:+.2f} / {row['held_current_ua'][1]:+.2f} "
+            f"| {row['enter_ns']:.2f} | {row['amplifier_uvrms']:.1f} / {row['static_amplifier_uvrms']:.1f} "
+            f"| {row['transient_uvrms']:.1f} | {row['tool_uvrms']:.1f} | {row['difference_db']:+.2f} "
+            f"| {row['two_sigma_db']:.2f} | {row['static_difference_db']:+.2f} | "
+            f"{'yes' if row['passes'] else 'no'} |" for row in results]
+    seeds = f"{results[0]['first_seed']} to {results[0]['first_seed'] + results[0]['seeds'] - 1}"
+    return head + "\n".join(rows) + f"\n\nSeeds {seeds} at each point, run of {made(path)}.\n"
+
+
+def line_check_png(path, out):
+    """Transient, final-approach and static figures of the amplifier-line check at each point."""
+    results = json.loads(Path(path).read_text())
+    names = [row["point"] for row in results]
+    positions = numpy.arange(len(names))
+    figure, axes = pyplot.subplots(figsize=FIGURE_SIZE)
+    transient = numpy.array([row["transient_uvrms"] for row in results])
+    spread = numpy.array([row["two_sigma_db"] for row in results])
+    low, high = transient * 10 ** (-spread / 20), transient * 10 ** (spread / 20)
+    axes.errorbar(positions, transient, yerr=[transient - low, high - transient], fmt="o", color="k", ms=4,
+                  capsize=2, label="one-cycle transient, core alone (2 sigma)")
+    axes.plot(positions, [row["tool_uvrms"] for row in results], "s", color="C0", ms=5,
+              label="C_C, final-approach amplifier and CMFB lines")
+    axes.plot(positions, [row["static_uvrms"] for row in results], "v", color="C3", ms=5,
+              label="the same with the static amplifier line")
+    axes.set_yscale("log")
+    top = max(max(row["tool_uvrms"], row["transient_uvrms"]) for row in results)
+    axes.set_ylim(top=6 * top)
+    axes.set_xticks(positions, names, rotation=30, fontsize=7)
+    axes.set_ylabel("input-referred, uVrms a cycle")
+    axes.set_title("amplifier line against the one-cycle transient", fontsize=8)
+    axes.legend(fontsize=6, loc="upper left", ncol=2)
+    axes.grid(True, which="both", lw=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    pyplot.close(figure)
+
+
+def clocked_rows(osr):
+    rows = []
+    for path in sorted(benches.BUILD.glob("clocked_*.json")):
+        result = json.loads(path.read_text())
+        first = result["first_seed"]
+        rows.append(f"| {result['point']} | {first} to {first + result['seeds'] - 1} | {result['cycles']} "
+                    f"| {result['samples']} | {result['first_uvrms']:.1f} | {result['clocked_uvrms']:.1f} "
+                    f"| {result['clocked_uvrms'] / osr ** 0.5:.1f} | {result['budget_uvrms']:.1f} "
+                    f"| {result['clocked_difference_db']:+.2f} | {result['two_sigma_db']:.2f} "
+                    f"| {result['lag1']:+.2f} | {result['seconds_per_cycle']:.1f} | {made(path)} |")
+    if not rows:
+        return "No clocked noise run has been made (make clocked-noise).\n"
+    head = ("| Point | Seeds | Cycles | Later-cycle samples | First cycle (uVrms a cycle) "
+            "| Later cycles (uVrms a cycle) | Later cycles (uVrms in band) | Budget (uVrms a cycle) "
+            "| Difference (dB) | 2 sigma (dB) | Lag-1 correlation | Seconds a cycle | Run |\n"
+            + "|---" * 13 + "|\n")
+    return head + "\n".join(rows) + "\n"
+
+
 def seconds_table(round_):
     """Seconds per ngspice run of each deck over the points, as measured by the budget run."""
     if not round_.seconds_per_deck:
         raise BenchError("the budget record holds no run times")
     rows = ["| Deck | Analyses | Least (s) | Mean (s) | Most (s) |", "|---|---|---|---|---|"]
-    analyses = {"switches": "one .ac, eight .noise", "phi1": "two .noise, .op, three .ac",
-                "reset": "one .noise, .op, one .ac"}
+    analyses = {"switches": "one .ac, eight .noise", "phi1": "two .noise, .op, three .ac, two .ac sweeps",
+                "reset": "one .noise, .op, one .ac", "transient": "one reset and one phi1, silent",
+                "held": "the phi1 deck with stage 3 held"}
     for deck, what in analyses.items():
         values = [row[deck] for row in round_.seconds_per_deck.values()]
         rows.append(f"| {deck} | {what} | {min(values):.2f} | {sum(values) / len(values):.2f} | {max(values):.2f} |")
@@ -145,12 +213,17 @@ def seconds_table(round_):
 
 
 def write(doc=DOC):
+    from dufringsizer.model import load_loop
+
     round_, record = load()
     limit = report.noise_limit()
+    osr = load_loop(report.ROOT / "design" / "integrator1.toml").osr
     doc.mkdir(parents=True, exist_ok=True)
     lines_png(round_, doc / "lines.png", limit)
     points = [round_.worst] + (["tt_27"] if round_.worst != "tt_27" else [])
     densities_png(round_, points, doc / "densities.png")
+    if (benches.BUILD / "line_check.json").exists():
+        line_check_png(benches.BUILD / "line_check.json", doc / "line_check.png")
     text = [
         "# Noise budget figures",
         "",
@@ -164,11 +237,11 @@ def write(doc=DOC):
         "",
         "## Lines at the worst point and at tt, 27 C",
         "",
-        report.table(round_, limit),
+        report.table(round_, limit, osr),
         "",
         "## Every point",
         "",
-        report.points_table(round_),
+        report.points_table(round_, osr),
         "",
         "![phi1 and reset noise densities](densities.png)",
         "",
@@ -182,6 +255,16 @@ def write(doc=DOC):
         "## Transient with the trrandom sources",
         "",
         trnoise_rows(),
+        "",
+        "## Amplifier line against the one-cycle transient, core source alone",
+        "",
+        "![amplifier line against the one-cycle transient](line_check.png)",
+        "",
+        line_check_rows(),
+        "",
+        "## Clocked runs",
+        "",
+        clocked_rows(osr),
     ]
     (doc / "figures.md").write_text("\n".join(text))
     return doc / "figures.md"

@@ -24,11 +24,12 @@ LINES = (
     ("dac", "DAC1, both phases"),
     ("cc", "C_C reset sample"),
     ("release", "Summing node released from vcm"),
-    ("amplifier", "Ring amplifier in phi1"),
+    ("amplifier", "Ring amplifier in phi1, final approach"),
     ("cmfb", "CMFB resistors"),
 )
-CM_CORRECTION = ("Common-mode charge correction", "not built yet; its capacitors are to be driven from one "
-                 "shared node, so their sampled noise is common mode")
+CM_CORRECTION = ("Common-mode charge correction", "not counted; each driven plate is shared by both halves, "
+                 "so the noise sampled on it is common mode")
+STATIC_AMPLIFIER = "Ring amplifier in phi1, static rest point (not in the total)"
 
 
 def kelvin(temp_c):
@@ -103,37 +104,59 @@ class Measured:
     charge_to_input: float  # input-referred volts per coulomb on the summing node (about 1/Cs)
     cc_sample: float  # differential V^2 across C_C that the reset leaves
     release_capacitance: float  # F, summing node as the phi2e switch opens
-    phi1_rest: float  # differential V^2 on Ci in phi1, without the CMFB resistors
+    phi1_rest: float  # differential V^2 on Ci in phi1 at the rest point, without the CMFB resistors
     phi1_cmfb: float  # the CMFB resistors' part
     core_density: float  # V^2/Hz, phi1 noise referred to the differential core input, white region
+    held_rest: float  # differential V^2 on Ci in phi1 with stage 3 held at its final-approach current
+    held_h_in: float  # input to differential Ci voltage in that held deck
+    held_current_ua: tuple  # net stage 3 current of each half, held there
+    enter_ns: float  # when the noiseless output entered its last band, after the phi1 edge
+    c_q: float  # F, each capacitor of the common-mode correction branch
 
 
 # g is a ratio of capacitors whatever the loop gain. h_in is Ci/Cs times
-# T/(1 + T) of the rest-point loop at the reference frequency, so it lies a
-# little under Ci/Cs; under 0.75 of it the loop gain there would be below 3.
+# T/(1 + T) of the loop at the reference frequency, so it lies under about 1.03
+# Ci/Cs; a weak loop can put it far lower (0.69 at ff, -40 C at the static rest
+# point), so the probes themselves are read back instead of a floor on h_in.
 G_TOLERANCE = 0.03
-H_IN_RANGE = (0.75, 1.03)
+H_IN_MAX = 1.03
+PROBE_TOLERANCE = 1e-3  # differential amplitude of each AC probe, 1 V
 
 
-def check_transfers(point_name, g, h_in, c):
-    """The phi1 deck's transfers against their hand figures from the capacitors c of the point's corner."""
-    hand_g = (c["cs"] + DAC1_UNITS * c["cu"] + CP_F) / c["cs"]
+def check_probes(point_name, figures):
+    """Each AC probe of a phi1 deck must drive 1 V differentially, or its transfer is scaled."""
+    for key in ("probe_in", "probe_cc"):
+        value = figures.get(key)
+        if not isinstance(value, (int, float)) or not abs(value - 1.0) <= PROBE_TOLERANCE:
+            raise BenchError(f"{point_name}: {key} drives {value!r} V, not 1 V")
+
+
+def check_transfers(point_name, g, h_in, c, c_q, held_h_in=None):
+    """The phi1 deck's transfers against their hand figures from the capacitors c of the point's corner.
+
+    The summing node carries Cs, 31 Cu, Cp and two correction capacitors of c_q.
+    """
+    hand_g = (c["cs"] + DAC1_UNITS * c["cu"] + CP_F + 2 * c_q) / c["cs"]
     if abs(g / hand_g - 1) > G_TOLERANCE:
-        raise BenchError(f"{point_name}: g measured {g:.4f} against (Cs + 31 Cu + Cp) / Cs = {hand_g:.4f}, "
+        raise BenchError(f"{point_name}: g measured {g:.4f} against (Cs + 31 Cu + Cp + 2 c_q) / Cs = {hand_g:.4f}, "
                          f"more than {G_TOLERANCE:.0%} apart")
     hand_h = c["ci"] / c["cs"]
-    low, high = H_IN_RANGE
-    if not low * hand_h <= h_in <= high * hand_h:
-        raise BenchError(f"{point_name}: the input transfer measured {h_in:.4f} against Ci / Cs = {hand_h:.4f}, "
-                         f"outside {low:g} to {high:g} times it")
+    for what, value in (("input transfer", h_in), ("input transfer with stage 3 held", held_h_in)):
+        if value is not None and not 0 < value <= H_IN_MAX * hand_h:
+            raise BenchError(f"{point_name}: the {what} measured {value:.4f} against Ci / Cs = {hand_h:.4f}, "
+                             f"above {H_IN_MAX:g} times it")
 
 
 def measured(point, capacitors):
     c = check_capacitors(point, capacitors)
-    phi1, reset = point["phi1"], point["reset"]
+    phi1, reset, held = point["phi1"], point["reset"], point["held"]
     h_in = _positive("h_in", phi1["h_in"])
     g = _positive("h_cc", phi1["h_cc"]) / h_in
-    check_transfers(point["point"], g, h_in, c)
+    c_q = _positive("c_q", point["c_q"])
+    held_h_in = _positive("held h_in", held["h_in"])
+    check_probes(point["point"], phi1)
+    check_probes(point["point"], held)
+    check_transfers(point["point"], g, h_in, c, c_q, held_h_in)
     return Measured(
         point=point["point"], temp=point["temp"], cap=point["cap"], f=excess(point),
         g=g, h_in=h_in,
@@ -143,6 +166,9 @@ def measured(point, capacitors):
         phi1_rest=_positive("phi1 noise", phi1["noise"]["rest"]),
         phi1_cmfb=_positive("phi1 CMFB noise", phi1["noise"]["cmfb"]),
         core_density=_positive("core_density_v2hz", phi1["core_density_v2hz"]),
+        held_rest=_positive("held phi1 noise", held["noise"]["rest"]), held_h_in=held_h_in,
+        held_current_ua=(1e6 * held["i3_p"], 1e6 * held["i3_n"]), enter_ns=_positive("enter_ns", held["enter_ns"]),
+        c_q=c_q,
     )
 
 
@@ -157,9 +183,14 @@ def lines(m, capacitors, osr):
         "cc": m.g ** 2 * m.cc_sample / osr,
         "release": f["sum"] * ktc_differential(m.release_capacitance, temp)
         * (m.release_capacitance * m.charge_to_input) ** 2 / osr,
-        "amplifier": m.phi1_rest / m.h_in ** 2 / osr,
+        "amplifier": m.held_rest / m.held_h_in ** 2 / osr,
         "cmfb": m.phi1_cmfb / m.h_in ** 2 / osr,
     }
+
+
+def static_amplifier(m, osr):
+    """The amplifier line at the static phi1 rest point, printed beside the final-approach line."""
+    return m.phi1_rest / m.h_in ** 2 / osr
 
 
 def total(values):
@@ -192,7 +223,9 @@ def predicted(m, reference, candidate, osr, measured_lines=None):
     kT/C lines follow their formulas with the measured F. The C_C line keeps
     the measured reset excess and recomputes g with the summing-node parasitic
     inferred from the measured g. The amplifier and CMFB lines are held at the
-    measured value; the search's pick is then measured again.
+    measured value: with Cs and Ci doubled the final-approach line moved by 0.18
+    to 2.8 times in power over the points, in both senses, so no simple scaling
+    holds. The search's pick is then measured again.
     """
     if measured_lines is None:
         measured_lines = lines(m, reference, osr)

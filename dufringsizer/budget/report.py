@@ -26,7 +26,7 @@ def noise_limit(path=LIMITS):
     return float(limit)
 
 
-def table(round_, limit_uvrms, typical=TYPICAL):
+def table(round_, limit_uvrms, osr, typical=TYPICAL):
     """Markdown table of the lines at the worst point and at tt, 27 C."""
     worst = round_.worst
     if typical not in round_.lines:
@@ -40,6 +40,8 @@ def table(round_, limit_uvrms, typical=TYPICAL):
     rows.append(f"| {lines.CM_CORRECTION[0]} | " + " | ".join("-" for _ in columns) + " |")
     rows.append("| **Total** | " + " | ".join(f"**{lines.uvrms(lines.total(round_.lines[name])):.1f}**"
                                              for name in columns) + " |")
+    rows.append(f"| {lines.STATIC_AMPLIFIER} | " + " | ".join(
+        f"{lines.uvrms(lines.static_amplifier(round_.measured[name], osr)):.1f}" for name in columns) + " |")
     verdict = "meets" if sizing.passes(round_, limit_uvrms) else "FAILS"
     rows.append("")
     rows.append(f"Worst point {worst}: {round_.worst_uvrms:.1f} uVrms, {verdict} the noise row "
@@ -48,18 +50,22 @@ def table(round_, limit_uvrms, typical=TYPICAL):
     return "\n".join(rows)
 
 
-def points_table(round_):
-    """Totals, excess factors and measured transfers at every point."""
+def points_table(round_, osr):
+    """Totals, excess factors, measured transfers and the final approach at every point."""
     rows = ["| Point | Total (uVrms) | F in | F vcm | F vrefp | F vrefn | F sum | F reset switch | "
-            "C_C sample / kT/C_C | g | Input transfer | Release (fF) |",
-            "|---" * 12 + "|"]
+            "C_C sample / kT/C_C | g | Input transfer | Release (fF) | Stage 3 held, p / n (uA) "
+            "| Last mV entered (ns) | Amplifier, final approach / static (uVrms) |",
+            "|---" * 15 + "|"]
     for name, values in round_.lines.items():
         m = round_.measured[name]
         c = round_.capacitors.at(m.cap)
         f_cc = m.cc_sample / lines.ktc_differential(c["cc"], lines.kelvin(m.temp))
         rows.append(f"| {name} | {lines.uvrms(lines.total(values)):.1f} | {m.f['in']:.2f} | {m.f['vcm']:.2f} "
                     f"| {m.f['refp']:.2f} | {m.f['refn']:.2f} | {m.f['sum']:.2f} | {m.f['reset_switch']:.2f} "
-                    f"| {f_cc:.2f} | {m.g:.3f} | {m.h_in:.4f} | {m.release_capacitance * 1e15:.0f} |")
+                    f"| {f_cc:.2f} | {m.g:.3f} | {m.h_in:.4f} | {m.release_capacitance * 1e15:.0f} "
+                    f"| {m.held_current_ua[0]:+.2f} / {m.held_current_ua[1]:+.2f} | {m.enter_ns:.2f} "
+                    f"| {lines.uvrms(values['amplifier']):.1f} / "
+                    f"{lines.uvrms(lines.static_amplifier(m, osr)):.1f} |")
     return "\n".join(rows)
 
 

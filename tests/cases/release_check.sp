@@ -24,6 +24,10 @@ rhp relop rap 1e9
 rhn relon ran 1e9
 crp relp 0 @CP@
 crn reln 0 @CP@
+xcqrp vcm relp cap_cmim w=@CQ_W@u l=@CQ_L@u
+xcqrp2 vcm relp cap_cmim w=@CQ_W@u l=@CQ_L@u
+xcqrn vcm reln cap_cmim w=@CQ_W@u l=@CQ_L@u
+xcqrn2 vcm reln cap_cmim w=@CQ_W@u l=@CQ_L@u
 xswp vcm zero relp 0 sg13_lv_nmos w=@SUM_W@u l=0.13u ng=@SUM_NG@
 xswn vcm zero reln 0 sg13_lv_nmos w=@SUM_W@u l=0.13u ng=@SUM_NG@
 
@@ -48,8 +52,9 @@ let c_reset_switch = @n.xrel.xmrp.nsg13_lv_nmos[cgsol] + @n.xrel.xmrp.nsg13_lv_n
 let c_core = c_gates + c_miller + c_reset_switch
 let c_cc = @c.xrel.xccp.c1[capacitance]
 let c_sum_switch = @n.xswp.nsg13_lv_nmos[cgdol] + @n.xswp.nsg13_lv_nmos[cjd]
-let c_hand = @CP@ + c_sum_switch + c_cc * c_core / (c_cc + c_core)
-print gain1 c_core c_cc c_sum_switch c_hand
+let c_correction = @c.xcqrp.c1[capacitance] + @c.xcqrp2.c1[capacitance]
+let c_hand = @CP@ + c_correction + c_sum_switch + c_cc * c_core / (c_cc + c_core)
+print gain1 c_core c_cc c_sum_switch c_correction c_hand
 
 * STEP AND READ-OUT
 * Read 1/(2 pi f) after the centre of the charge, f being the .ac frequency of the reset deck.
