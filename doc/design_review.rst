@@ -309,7 +309,11 @@ sizing search.
      - A reset-settling figure at the eleven points, with the residue at the
        end of Φ2 referred to the input as a sizing bound, and the offset
        Monte Carlo also at the crossed ss point.
-     - Not built yet: it comes with the clocked sizing bench.
+     - The reset residue of the clocked sizing bench (dufringsizer/clocked.py,
+       bound 0.2 mV) at the eleven points in ``make sizing``; the sizing notes
+       hold the run. tests/test_clocked.py compares the residue at tt, 27 C
+       with a hand reading of the waveform. The offset Monte Carlo at the
+       crossed ss point is not built yet.
    * - P3
      - Mismatch at ss, res bcs, -40 C spreads the stage 3 rest current from
        0.19 to 0.54 uA a half and the stage 3 depth by about ±13 mV.
@@ -322,10 +326,8 @@ Review after the noise budget
 -----------------------------
 
 The noise budget's transient check and later probes of clocked operation led
-to a further review of the plan. The rows below are those that the deck runner
-and the seeded sources settle. The rows on the reset loop, the noise row's
-figure, the step reference, the scatter margin and the noise remedy (K1 and
-N1 to N4) come with the clocked-operation work and are not listed yet.
+to a further review of the plan. K1 and K2 are the probes' own findings, which
+changed the plan before the review; N1 to N5 are the review's.
 
 .. list-table::
    :header-rows: 1
@@ -336,6 +338,22 @@ N1 to N4) come with the clocked-operation work and are not listed yet.
      - Severity
      - Fix
      - Covered by
+   * - K1
+     - After a full-scale Φ1 the reset loop (the whole core in unity feedback
+       through the reset switch) falls into a differential limit cycle, 26 mV
+       peak to peak at the core input with a 16.6 ns period at tt, 27 C, so
+       each Φ1 carries memory of the one before. Every sizing bench started
+       from a DC reset and saw none of it.
+     - high
+     - The reset scheme becomes part of the core's structure, every dynamic
+       bench starts after a full cycle with the opposite step, and the sizing
+       bounds the reset residue at 0.2 mV and allows no limit cycle in either
+       phase.
+     - The clocked sizing bench (dufringsizer/clocked.py) in ``make sizing``
+       shows it on the committed cell: a limit cycle in the long reset at 8 of
+       11 points and residues of 7 to 30 mV at the input (sizing notes).
+       tests/test_clocked.py runs the bench at tt, 27 C and requires the
+       limit cycle to show. The cure is the reset-structure issue.
    * - K2
      - The budget's transient deck, run twice with seed 1, gave two
        different Ci values. trnoise does not repeat from ``.options seed``
@@ -358,3 +376,48 @@ N1 to N4) come with the clocked-operation work and are not listed yet.
      - medium
      - As K2. The README states the substitution.
      - As K2.
+   * - N1
+     - A seeded transient at every point of the locked rows (fifteen points,
+       and again for the quarter_cs fault) takes about 49 minutes on 2 cores
+       on the ring-amplifier cell alone, over the CI budget.
+     - high
+     - The noise row's figure is the switch lines and the final-approach
+       amplifier line by .noise. The seeded transient runs outside CI at
+       every point, and in CI only at the worst point and at tt, 27 C.
+     - The final-approach line is built (``dufringsizer budget``, noise budget
+       notes). The noise bench on the extracted integrator, ``make
+       noise-transient`` and the CI transient check come with the first
+       integrator's sign-off benches.
+   * - N2
+     - Ci keeps the previous cycle's incomplete transfer, so a step bench
+       that compares against a settled start's long phase reads an error of
+       the previous opposite step as about two thirds smaller, or an error of
+       one sign 1.67 times larger.
+     - high
+     - The reference is a twin of the same clocked history whose last Φ1 is
+       stretched, and the reset residue is printed as its own figure.
+     - The clocked 9 ns error of the clocked sizing bench (a twin with the
+       second Φ1 stretched to 200 ns), in ``make sizing``.
+       tests/test_clocked.py: test_the_clocked_error_is_read_against_the_long_phase
+       (an error of each sign), test_a_twin_with_another_history_fails. The
+       sign-off step bench comes with the first integrator's sign-off benches.
+   * - N3
+     - At 32 samples the transient noise figure scatters by about 1 dB at
+       1 sigma, and a repeating seed set can keep passing a block 1 dB over
+       the row.
+     - high
+     - Every transient noise figure states its 2 sigma and its seed list, and
+       a comparison with the tool uses at least 128 samples.
+     - The amplifier-line check (128 seeds a point) and the clocked noise runs
+       in the noise budget notes print 2 sigma, seeds and sample counts;
+       tests/test_budget_clocked.py checks the clocked figure's scatter
+       against a hand figure.
+   * - N4
+     - The amplifier's share at ss, 125 C needs a cut of about 4 dB, and a
+       stage 1 twice as wide, which cut about 5 dB, drew 936 uA at ff, 125 C,
+       over the 800 uA row.
+     - medium
+     - The sizing search holds the current at every point when it trades
+       stage 1 for noise, and the structure study weighs a merged sampling
+       and DAC1 array and a stage 1 biased toward weak inversion.
+     - Not built yet: the sizing search and the structure study.

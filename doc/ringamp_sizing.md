@@ -4,7 +4,7 @@ The ring amplifier `ringamp` of the first integrator is a pair of three-inverter
 
 ![Differential output against its value at 200 ns after the phi1 edge, at the eleven points](ringamp_step.png)
 
-At the eleven sizing points (`make sizing`, run of 2026-12-20 below): loop-probe gain 43.8 to 71.7 dB, under 55 dB at the four ff points; error 9 ns after the Φ1 edge within 1 mV at none, worst -19.38 mV at ff, res wcs, 125 C; pair current at most 484 uA over a cycle; correction of the output common mode 0.17 to 0.44 a cycle at the six points where one decay fits the quiet run, with a steady error within 6.5 mV at five of them and -10.7 mV at ff, 27 C; under full-scale steps the common mode drifts at ff, -40 C and ff, 27 C. A shorter R_OS lifts the ff gain but breaks the noise budget (R_OS with the weak CMFB, below).
+At the eleven sizing points (`make sizing`, run of 2026-12-20 below): loop-probe gain 43.8 to 71.7 dB, under 55 dB at the four ff points; in clocked operation the reset limit-cycles after a full-scale Φ1 at eight points and leaves 7.1 to 29.6 mV at the input at the end of Φ2 against 0.2 mV, so each Φ1 carries up to 8.6 to 31.6 mV of memory; the error 9 ns after a step that follows the opposite full-scale step is within 1 mV only at ff, 27 C, worst a lag of 23.14 mV at ff, res wcs, 125 C (from a DC reset: within 1 mV at none, worst a lag of 19.38 mV there); pair current at most 484 uA over a cycle; correction of the output common mode 0.17 to 0.44 a cycle at the six points where one decay fits the quiet run, with a steady error within 6.5 mV at five of them and -10.7 mV at ff, 27 C; under full-scale steps the common mode drifts at ff, -40 C and ff, 27 C. A shorter R_OS lifts the ff gain but breaks the noise budget (R_OS with the weak CMFB, below).
 
 ## Ports
 
@@ -79,6 +79,7 @@ The decks are in benches/sizing/ and run with the kit's corner libraries (corner
 - ringamp_cycle.sp runs three reset and amplify cycles at 50 MS/s with the same step in every Φ1, the correction branch switched as in the integrator, and averages the supply current over the third cycle, 41 to 61 ns.
 - ringamp_loopgain.sp reads the loop-probe gain of the amplify configuration. The loop is broken at each core output: the amplifier side keeps the 1 pF load and the cell's own R_S, and the feedback side carries Ci and the correction branch and takes the AC test signal through 1 F. DC-only inductors of 1e12 H hold the rest point: core output to feedback side, core output to core input, and summing node to vcm. A DC source in series with the core-output-to-core-input path sets the rest point: zero for the zero-signal point, where the core sits at its trip point as in reset, and the step bench's final output against the reset output for the step point, where each output sits where the 0.3 V step ends (about 16 mV of common mode apart from the zero-signal point). At each point the gain is the differential output over the differential summing node, read as the top of its flat part between 100 Hz and 1 MHz. The flat part has two ends: below, the summing node reaches the core input through C_C, which the reset switch's off-resistance loads, so the gain falls below a corner that rises with leakage (at ff, 125 C the gain of the step rest point reads 54.50 dB at its top near 2.5 kHz, 54.38 dB at 333 Hz and 53.37 dB at 100 Hz); above, the output node makes the first pole. The runner reads each curve again from the deck's wrdata file and requires the gain to fall by at most 0.1 dB at a third of and at three times the frequency of its top, and the first pole (3 dB down) to lie at least 30 times above it. Over the points the top lies at 0.1 to 4.0 kHz and the pole at 67 to 203 kHz, at least 37 times higher. dc_gain_db is the worse of the two rest points. The deck stops on any gmin or source stepping note of its operating points, which the transient decks may show at their first point.
 - ringamp_cm.sp is the delaying integrator with Ci open at its output side outside Φ1 and the correction branch. In the first reset each Ci output plate is tied to vcm + 30 mV, the stated start offset, and every period 4 fC goes into each summing node just after the summing-node switches open. It runs 16 periods of 20 ns and reads the output common mode 0.1 ns before Φ1 starts to fall in each. It runs twice. The signal run takes a full-scale step in every Φ1, each of the opposite sign to the one before (the first one half a step, so the differential output alternates between -0.15 and +0.15 V). The quiet run takes half a step each way in the first two periods and then no signal. Each run is fitted over periods 4 to 16 (the first three are start-up, the first of them from a DC reset) with e[n+1] = (1 - α) e[n] + d + δ (-1)^n, where δ takes what alternates with the sign of the step. Its steady error is the larger of d/α ∓ δ/(2 - α), the measured worst is the largest error of the last four periods, and the common-mode figure is the larger of the two. Where the fit leaves more than a quarter of the rms change a period, or the fitted periods span less than 0.5 mV, no single decay describes the common mode: the table says so and the point misses.
+- ringamp_clocked.sp runs reset and amplify cycles of a delaying integrator from a fixed step table, with a twin whose second Φ1 and reset are stretched and one settled-start run a cycle (Clocked operation, below).
 - ringamp_cmfb_noise.sp holds every node of the cell at 0 V (supply included, so no device conducts and no junction is forward biased), holds the outputs and the summing nodes with sources, and reads by .noise the differential current into the summing nodes from 1 kHz to 10 GHz. A 0.1 V step on both outputs gives R_S and R_F. `make cmfb-noise` compares the density with 8 kT / R_F, and the in-band line with the formula 8 α_R kT Ci / (Cs² OSR) of the architecture.
 
 The capacitors and the input step of the step, cycle, loop-gain and common-mode decks are written into them by `dufringsizer.ringamp` from one table (`STEP_BENCH`) and c_q of the design file, which also give the 0.3 V step and the feedback factor of 4 / 13.3 that the gain estimate of the step bench uses. That estimate is the open-loop gain that the long-phase output implies at that feedback factor (at tt, 27 C 0.29909 V leaves 0.909 mV, so A = 0.29909 / (0.000909 × 0.3007) = 1094, or 60.8 dB). It is a second look at the gain from a large step and not the loop-probe figure of the specification, which the loop-gain deck reads.
@@ -99,7 +100,7 @@ Before any run the schematic is checked against the design file twice. Every att
 
 ## Results
 
-Made by `make sizing` (`.venv/bin/python -m dufringsizer.ringamp`, run of 2026-12-20 with the design file of this commit, 11 points in 424 s with 3 workers, each point 93 to 115 s on one thread: step 24 to 28 s, cycle 11 to 14 s, each common-mode run 23 to 41 s, the rest under 2 s), and the plots by `make sizing-figure` from the same run. Every figure of a deck is read a second time from its waveform. Currents and voltages are those of the p half, and the n half reads the same in the reset state.
+Made by `make sizing` (`.venv/bin/python -m dufringsizer.ringamp`, run of 2026-12-20 with the design file of this commit, 11 points in 897 s with 3 workers, each point about 220 to 250 s on one thread: step 22 to 33 s, cycle 10 to 16 s, each common-mode run 24 to 47 s, the clocked run 28 to 43 s, its twin 27 to 42 s, each of the 16 settled-start runs 2.7 to 3.6 s, the rest under 1 s), and the plots by `make sizing-figure` from the same run. The design is the one of the earlier run of 2026-12-20 (424 s), whose step, gain and common-mode figures this run repeats to the last digit. Every figure of a deck is read a second time from its waveform. Currents and voltages are those of the p half, and the n half reads the same in the reset state.
 
 | Point | MOS, res, cap, temp | I1 (uA) | I2 (uA) | I3 (uA) | MN3 Vgs / Vth (V) | MP3 Vsg / Vth (V) | ro3 (kOhm) | Error at 9 ns (mV) | Settled to 1 mV (ns) | Tail p-p, diff / cm (mV) | Static pair (uA) | Cycle pair (uA) | Long-phase output (V) | Gain estimate (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -119,20 +120,49 @@ Both stage 3 gates sit below threshold at every point, by 0.09 to 0.19 V, and no
 
 | Point | MOS, res, cap, temp | Error at 9 ns (mV) | Loop-probe gain, zero / step (dB) | dc_gain_db (dB) | Core, zero: probe / hand (dB) | First pole, zero (kHz) | alpha by hand | Quiet: alpha, d (mV), steady (mV), measured (mV) | Signal: alpha, d (mV), steady (mV), measured (mV) | Misses |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_m40 | tt, typ, typ, -40 C | -3.26 | 55.8 / 65.4 | 55.8 | 56.1 / 56.1 | 73 | 0.200 | no single decay: 0.247, -0.52, -2.3, -1.8 | 0.207, +0.34, +1.7, +3.2 | error at 9 ns -3.26 mV; quiet common mode, no single decay: 0.54 mV rms of fit against 1.7 mV rms of change |
-| tt_27 | tt, typ, typ, 27 C | +2.19 | 62.0 / 63.2 | 62.0 | 62.3 / 62.3 | 83 | 0.200 | 0.171, -0.89, -6.5, -5.5 | 0.172, -1.45, -8.4, -6.4 | error at 9 ns +2.19 mV |
-| tt_125 | tt, typ, typ, 125 C | -2.34 | 60.7 / 60.6 | 60.6 | 61.0 / 60.8 | 138 | 0.200 | 0.379, -1.46, -3.9, -3.8 | 0.141, -0.73, -5.4, -2.2 | error at 9 ns -2.34 mV |
-| ss_m40 | ss, wcs, wcs, -40 C | -2.69 | 63.3 / 70.9 | 63.3 | 63.6 / 63.6 | 67 | 0.200 | no single decay: 0.125, -0.85, -7.2, -3.4 | no single decay: 0.655, +0.21, +0.6, -4.4 | error at 9 ns -2.69 mV; quiet common mode, no single decay: 1.1 mV rms of fit against 1.9 mV rms of change; signal common mode, no single decay: 3.6 mV rms of fit against 4.4 mV rms of change |
-| ss_27 | ss, wcs, wcs, 27 C | -9.28 | 68.8 / 70.0 | 68.8 | 69.1 / 69.1 | 77 | 0.200 | no single decay: 0.160, -0.70, -4.6, -2.7 | 0.176, -2.00, -11.4, -9.4 | error at 9 ns -9.28 mV; quiet common mode, no single decay: 0.44 mV rms of fit against 1.4 mV rms of change |
-| ss_125 | ss, wcs, wcs, 125 C | +5.21 | 68.3 / 68.0 | 68.0 | 68.5 / 68.5 | 109 | 0.200 | 0.233, -1.26, -5.4, -4.7 | 0.192, -1.37, -7.1, -6.0 | error at 9 ns +5.21 mV |
-| ff_m40 | ff, bcs, bcs, -40 C | +7.98 | 43.8 / 56.8 | 43.8 | 44.2 / 43.0 | 79 | 0.200 | no single decay: 0.156, -1.99, -13.2, -9.9 | 0.088, -4.30, -49.1, -28.6 | error at 9 ns +7.98 mV; loop-probe gain 43.8 dB; quiet common mode, no single decay: 0.71 mV rms of fit against 2.2 mV rms of change; signal common-mode error -49.1 mV |
-| ff_27 | ff, bcs, bcs, 27 C | +2.20 | 52.9 / 54.4 | 52.9 | 53.2 / 52.5 | 93 | 0.200 | 0.257, -2.72, -10.7, -9.7 | 0.053, -3.09, -58.3, -20.6 | error at 9 ns +2.20 mV; loop-probe gain 52.9 dB; quiet steady common-mode error -10.7 mV; signal common-mode error -58.3 mV |
-| ff_125 | ff, bcs, bcs, 125 C | -12.78 | 54.6 / 54.5 | 54.5 | 54.9 / 54.2 | 199 | 0.200 | 0.390, -0.27, -0.7, -0.6 | 0.138, -1.55, -11.9, -8.0 | error at 9 ns -12.78 mV; loop-probe gain 54.5 dB |
-| ss_resbcs_m40 | ss, bcs, wcs, -40 C | +8.92 | 71.7 / 73.5 | 71.7 | 72.0 / 72.0 | 92 | 0.200 | no single decay: 0.305, -1.85, -7.0, -11.7 | no single decay: 0.373, +2.82, +8.4, +7.2 | error at 9 ns +8.92 mV; quiet common mode, no single decay: 4.1 mV rms of fit against 5 mV rms of change; signal common mode, no single decay: 5.7 mV rms of fit against 6.7 mV rms of change |
-| ff_reswcs_125 | ff, wcs, bcs, 125 C | -19.38 | 49.3 / 49.3 | 49.3 | 49.6 / 48.5 | 122 | 0.200 | 0.437, -0.05, -0.1, -0.0 | no single decay: 0.153, -1.42, -9.9, -7.6 | error at 9 ns -19.38 mV; loop-probe gain 49.3 dB; signal common mode, no single decay: 0.63 mV rms of fit against 2.1 mV rms of change |
+| tt_m40 | tt, typ, typ, -40 C | -3.26 | 55.8 / 65.4 | 55.8 | 56.1 / 56.1 | 73 | 0.200 | no single decay: 0.247, -0.52, -2.3, -1.8 | 0.207, +0.34, +1.7, +3.2 | clocked error at 9 ns +2.76 mV; reset residue +11.45 mV; limit cycle in reset; quiet common mode, no single decay: 0.54 mV rms of fit against 1.7 mV rms of change |
+| tt_27 | tt, typ, typ, 27 C | +2.19 | 62.0 / 63.2 | 62.0 | 62.3 / 62.3 | 83 | 0.200 | 0.171, -0.89, -6.5, -5.5 | 0.172, -1.45, -8.4, -6.4 | clocked error at 9 ns -3.82 mV; reset residue -17.33 mV; limit cycle in reset |
+| tt_125 | tt, typ, typ, 125 C | -2.34 | 60.7 / 60.6 | 60.6 | 61.0 / 60.8 | 138 | 0.200 | 0.379, -1.46, -3.9, -3.8 | 0.141, -0.73, -5.4, -2.2 | clocked error at 9 ns +5.73 mV; reset residue +21.90 mV |
+| ss_m40 | ss, wcs, wcs, -40 C | -2.69 | 63.3 / 70.9 | 63.3 | 63.6 / 63.6 | 67 | 0.200 | no single decay: 0.125, -0.85, -7.2, -3.4 | no single decay: 0.655, +0.21, +0.6, -4.4 | clocked error at 9 ns -15.35 mV; reset residue +7.11 mV; limit cycle in reset; quiet common mode, no single decay: 1.1 mV rms of fit against 1.9 mV rms of change; signal common mode, no single decay: 3.6 mV rms of fit against 4.4 mV rms of change |
+| ss_27 | ss, wcs, wcs, 27 C | -9.28 | 68.8 / 70.0 | 68.8 | 69.1 / 69.1 | 77 | 0.200 | no single decay: 0.160, -0.70, -4.6, -2.7 | 0.176, -2.00, -11.4, -9.4 | clocked error at 9 ns -4.27 mV; reset residue +9.29 mV; limit cycle in reset; quiet common mode, no single decay: 0.44 mV rms of fit against 1.4 mV rms of change |
+| ss_125 | ss, wcs, wcs, 125 C | +5.21 | 68.3 / 68.0 | 68.0 | 68.5 / 68.5 | 109 | 0.200 | 0.233, -1.26, -5.4, -4.7 | 0.192, -1.37, -7.1, -6.0 | clocked error at 9 ns -1.70 mV; reset residue -8.22 mV; limit cycle in reset |
+| ff_m40 | ff, bcs, bcs, -40 C | +7.98 | 43.8 / 56.8 | 43.8 | 44.2 / 43.0 | 79 | 0.200 | no single decay: 0.156, -1.99, -13.2, -9.9 | 0.088, -4.30, -49.1, -28.6 | clocked error at 9 ns -3.21 mV; reset residue -22.44 mV; limit cycle in reset; loop-probe gain 43.8 dB; quiet common mode, no single decay: 0.71 mV rms of fit against 2.2 mV rms of change; signal common-mode error -49.1 mV |
+| ff_27 | ff, bcs, bcs, 27 C | +2.20 | 52.9 / 54.4 | 52.9 | 53.2 / 52.5 | 93 | 0.200 | 0.257, -2.72, -10.7, -9.7 | 0.053, -3.09, -58.3, -20.6 | reset residue -23.98 mV; limit cycle in reset; loop-probe gain 52.9 dB; quiet steady common-mode error -10.7 mV; signal common-mode error -58.3 mV |
+| ff_125 | ff, bcs, bcs, 125 C | -12.78 | 54.6 / 54.5 | 54.5 | 54.9 / 54.2 | 199 | 0.200 | 0.390, -0.27, -0.7, -0.6 | 0.138, -1.55, -11.9, -8.0 | clocked error at 9 ns +15.49 mV; reset residue +28.59 mV; loop-probe gain 54.5 dB |
+| ss_resbcs_m40 | ss, bcs, wcs, -40 C | +8.92 | 71.7 / 73.5 | 71.7 | 72.0 / 72.0 | 92 | 0.200 | no single decay: 0.305, -1.85, -7.0, -11.7 | no single decay: 0.373, +2.82, +8.4, +7.2 | clocked error at 9 ns -1.93 mV; reset residue +8.18 mV; limit cycle in reset; quiet common mode, no single decay: 4.1 mV rms of fit against 5 mV rms of change; signal common mode, no single decay: 5.7 mV rms of fit against 6.7 mV rms of change |
+| ff_reswcs_125 | ff, wcs, bcs, 125 C | -19.38 | 49.3 / 49.3 | 49.3 | 49.6 / 48.5 | 122 | 0.200 | 0.437, -0.05, -0.1, -0.0 | no single decay: 0.153, -1.42, -9.9, -7.6 | clocked error at 9 ns +23.14 mV; reset residue +29.57 mV; loop-probe gain 49.3 dB; signal common mode, no single decay: 0.63 mV rms of fit against 2.1 mV rms of change |
 
-The gain columns are the loop-probe deck's, the common-mode columns those of the fits described under Testbenches; "no single decay" gives the fit's figures for reference but counts as a miss. The misses column applies the sizing bounds: 1 mV at 9 ns, 55 dB, and for the quiet run α ≥ 0.1 and a steady error of at most 10 mV; the signal run is held to the cm_error row's 20 mV.
+The gain columns are the loop-probe deck's, the common-mode columns those of the fits described under Testbenches; "no single decay" gives the fit's figures for reference but counts as a miss. The misses column applies the sizing bounds: the clocked bounds of the next section (1 mV at 9 ns after the opposite full-scale step, 0.2 mV of reset residue, no limit cycle in either phase), 55 dB, and for the quiet run α ≥ 0.1 and a steady error of at most 10 mV; the signal run is held to the cm_error row's 20 mV. The error of the step from a DC reset is printed for comparison and no longer bounded, because it is read against the wrong reference (design review N2).
 
+
+## Clocked operation
+
+![Core input in the twin's long reset after a full-scale phi1, and the memory of each cycle, at the eleven points](ringamp_clocked.png)
+
+| Point | MOS, res, cap, temp | Error at 9 ns from a DC reset (mV) | Clocked error at 9 ns (mV) | Reset residue, input-referred (mV, cycle) | Residue, core-input cm (mV) | Long reset, core input p-p diff / cm (mV) | Long reset, outputs p-p diff / cm (mV) | Long phi1, outputs p-p diff / cm (mV) | Memory, worst (mV, cycle) | Memory spread (mV) | Clocked misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_m40 | tt, typ, typ, -40 C | -3.26 | +2.76 | +11.45 (3) | +1.83 | 19.54 / 8.81 | 1558.96 / 388.21, limit cycle | 0.12 / 0.06 | -13.13 (5) | 21.86 | clocked error at 9 ns +2.76 mV; reset residue +11.45 mV; limit cycle in reset |
+| tt_27 | tt, typ, typ, 27 C | +2.19 | -3.82 | -17.33 (2) | +1.91 | 25.20 / 12.22 | 1339.32 / 454.64, limit cycle | 0.12 / 0.07 | +19.89 (2) | 37.41 | clocked error at 9 ns -3.82 mV; reset residue -17.33 mV; limit cycle in reset |
+| tt_125 | tt, typ, typ, 125 C | -2.34 | +5.73 | +21.90 (3) | -1.49 | 0.92 / 0.31 | 4.20 / 1.52 | 0.18 / 0.00 | -25.07 (3) | 43.73 | clocked error at 9 ns +5.73 mV; reset residue +21.90 mV |
+| ss_m40 | ss, wcs, wcs, -40 C | -2.69 | -15.35 | +7.11 (2) | -1.25 | 11.54 / 6.54 | 1523.78 / 433.46, limit cycle | 0.15 / 0.05 | -15.55 (2) | 21.88 | clocked error at 9 ns -15.35 mV; reset residue +7.11 mV; limit cycle in reset |
+| ss_27 | ss, wcs, wcs, 27 C | -9.28 | -4.27 | +9.29 (4) | -1.35 | 18.11 / 5.28 | 1585.08 / 306.50, limit cycle | 0.17 / 0.05 | +10.29 (15) | 19.72 | clocked error at 9 ns -4.27 mV; reset residue +9.29 mV; limit cycle in reset |
+| ss_125 | ss, wcs, wcs, 125 C | +5.21 | -1.70 | -8.22 (3) | -1.89 | 22.76 / 8.95 | 1178.63 / 338.90, limit cycle | 0.19 / 0.00 | -8.56 (6) | 16.75 | clocked error at 9 ns -1.70 mV; reset residue -8.22 mV; limit cycle in reset |
+| ff_m40 | ff, bcs, bcs, -40 C | +7.98 | -3.21 | -22.44 (2) | +3.41 | 29.34 / 9.91 | 1519.08 / 315.09, limit cycle | 0.15 / 0.08 | +28.34 (2) | 43.12 | clocked error at 9 ns -3.21 mV; reset residue -22.44 mV; limit cycle in reset |
+| ff_27 | ff, bcs, bcs, 27 C | +2.20 | +0.03 | -23.98 (2) | +3.48 | 33.80 / 8.63 | 1230.46 / 193.19, limit cycle | 0.59 / 0.10 | +26.60 (2) | 41.98 | reset residue -23.98 mV; limit cycle in reset |
+| ff_125 | ff, bcs, bcs, 125 C | -12.78 | +15.49 | +28.59 (3) | +2.97 | 0.07 / 0.00 | 0.03 / 0.00 | 0.30 / 0.02 | -30.69 (3) | 60.67 | clocked error at 9 ns +15.49 mV; reset residue +28.59 mV |
+| ss_resbcs_m40 | ss, bcs, wcs, -40 C | +8.92 | -1.93 | +8.18 (9) | -1.74 | 11.82 / 4.89 | 1590.53 / 391.46, limit cycle | 0.09 / 0.05 | +18.20 (3) | 30.05 | clocked error at 9 ns -1.93 mV; reset residue +8.18 mV; limit cycle in reset |
+| ff_reswcs_125 | ff, wcs, bcs, 125 C | -19.38 | +23.14 | +29.57 (3) | +2.72 | 0.22 / 0.02 | 0.18 / 0.02 | 3.01 / 0.53 | -31.62 (3) | 50.32 | clocked error at 9 ns +23.14 mV; reset residue +29.57 mV |
+
+The clocked bench shows what the step bench, which starts from a DC reset, cannot. After a full-scale Φ1 the reset loop limit-cycles at eight of the eleven points: the core input swings 12 to 34 mV peak to peak differentially, with a period near 15 ns at tt, 27 C, and the outputs, tied to the core inputs through the 1 um reset switch, swing 1.2 to 1.6 V. Only tt, 125 C, ff, 125 C and the crossed ff point settle in the long reset, and there the reset is too slow instead: at the end of the 9.3 ns reset the core input is still 22 to 30 mV off at the input (9 to 13 mV at the core input). The residue misses the 0.2 mV bound at every point by a factor of 35 to 150. Each Φ1 therefore carries memory of the one before: against the same step from a settled start, the Φ1 charge of the table's cycles reads up to ±8.6 to ±31.6 mV at the input. At eight points the worst cycle is the second or third, just after the full-scale steps, and the model's small steps still read several millivolts. The 9 ns error of the step that follows the opposite full-scale step reads -15.35 to +23.14 mV and meets 1 mV only at ff, 27 C (+0.03 mV). That step falls, where the DC-reset step rises, so the same lag reads with the opposite sign. Taken in the sense of each step, the clocked error is larger than the DC-reset one at five points and smaller at six: at tt, 27 C 3.82 against 2.19 mV of overshoot, at ss, -40 C 15.35 mV of overshoot against 2.69 mV of lag, and at the crossed ff point 23.14 against 19.38 mV of lag. No point limit-cycles in the long Φ1. These are the findings of review K1 on this cell; the reset structure is the next issue.
+
+- **Bench.** ringamp_clocked.sp is the delaying integrator of the common-mode deck (Ci open at its output side outside Φ1, the correction branch, the bench capacitors and 1 pF of load) without the injected charge, driven by pwl clocks and Cs bottom plates that dufringsizer/clocked.py writes from a schedule of cycles. Each cycle keeps the clocks of the other sizing decks (reset opens, then the summing-node switches, then the correction plates leave vcm, and Φ1 rises 0.5 ns after the reset opened; 9.7 ns of Φ1 and 9.8 ns from its fall to the next reset opening), and a stretched phase only moves the later edges. The deck writes the outputs, the summing nodes, the core inputs (xdut.ap and xdut.an), the Ci plates and both clocks.
+- **Step table.** benches/sizing/clocked_steps.csv holds the target of Ci after each Φ1: +0.3 V, -0.3 V (the opposite full-scale step, a charge of -0.6 V), then 14 cycles of the behavioural model's first-integrator output at -4.32 dBFS and 1.55 MHz, the tone of the largest Φ1 step, taken after the model's most negative output so that the first model step is close to its own. `make clocked-steps` (`python -m dufringsizer.clocked --write-steps`) writes it, and a test requires the committed file to be the generator's output.
+- **Runs.** Each point runs the table once (the clocked run, 16 cycles), a twin of its first two cycles whose second Φ1 and the reset after it are stretched to 200 ns, and one settled-start run a cycle: a DC reset with Ci already at the previous target and the cycle's charge step. The first cycle's settled-start run must repeat the clocked run's first cycle within 0.01 mV, because both start from the same DC reset; it did at every point within 1e-4 mV.
+- **Reset residue.** The differential core input 0.05 ns before each reset opens, from the second cycle on, against its value at 0.5 ns (the DC reset), referred to the input through g = (Cs + 31 Cu + Cp + 2 c_q) / Cs = 2.325 of the bench network. The worst cycle is printed; the core-input common mode beside it is not referred.
+- **Limit cycles.** The moves of the step bench's tail (three moves of 1 mV, or five with the line fit taken out) are counted over the last 100 ns of the twin's long Φ1 on each output, their difference and common mode, and over the last 100 ns of the long reset on the same four signals and on the core inputs.
+- **Memory.** The change of the differential Ci over each Φ1 against the change of its settled-start run, referred to the input by Ci / Cs. The worst cycle and the spread over cycles 2 to 16 are printed.
+- **Clocked 9 ns error.** The twin's differential output 9 ns after the second Φ1 edge against the value 0.1 ns before its stretched Φ1 ends, 200 ns after the edge. The clocked run must read the same output 9 ns after that edge within 20 uV, since the two share their history until then.
+- **Second readings.** The clocked run and the twin print Ci at the end of the first and the last Φ1, which the waveform must repeat within 1 uV, and the Φ1 rises of each waveform must fall on the schedule within 0.01 ns. tests/test_clocked.py runs the bench at tt, 27 C on a four-cycle table and repeats the first residue and the second cycle's memory by hand from the waveform files (g from the bench capacitors, the reset opening and the Φ1 fall found by a threshold), within 2%.
 
 ## Loop-probe gain
 
@@ -165,12 +195,13 @@ The low-frequency density and the formula agree. Above about 300 kHz the density
 
 ## Misses
 
-- The error 9 ns after the Φ1 edge is above 1 mV at every point. The worst are -19.38 mV at ff, res wcs, 125 C and -12.78 mV at ff, 125 C, where the deep dead zone makes the creep slow, then -9.28 mV at ss, 27 C, +8.92 mV at the crossed ss point and +7.98 mV at ff, -40 C. This is the settling problem of the Risks; the search that makes the dead zone track comes next.
+- The clocked error 9 ns after the edge of a step that follows the opposite full-scale step is above 1 mV at ten points and +0.03 mV at ff, 27 C. The worst are +23.14 mV at ff, res wcs, 125 C and +15.49 mV at ff, 125 C, a lag behind the falling step, and -15.35 mV at ss, -40 C, an overshoot. From a DC reset the rising step lagged by 19.38, 12.78 and 2.69 mV there. This is the settling problem of the Risks on top of the reset's memory.
+- The reset misses at every point: its residue is 7.1 to 29.6 mV at the input against 0.2 mV, and it limit-cycles after a full-scale Φ1 at the eight points other than tt, 125 C, ff, 125 C and the crossed ff point (Clocked operation, above). The reset structure is the next issue.
 - The loop-probe gain misses 55 dB at the four ff points: 43.8, 52.9, 54.5 and 49.3 dB at ff -40 C, 27 C, 125 C and ff, res wcs, 125 C. A shorter R_OS lifts it, at a cost in static noise that the budget cannot carry with the present capacitors (next section).
 - The quiet common mode follows no single decay at five points, so α and the steady error are not known there, and at ff, 27 C the steady error is -10.7 mV against the 10 mV bound.
 - Under full-scale steps of alternating sign the output common mode drifts at ff, -40 C and ff, 27 C (fits -49 and -58 mV) and follows no single decay at ss, -40 C and at both crossed points. The cm_error row allows 20 mV.
 - The budget's lines do not carry the correction branch yet. By hand, scaling the lines that reach the input through g at ss, 125 C by the square of g, the 1 pF a half of the branch takes the static total from 50.1 to about 54 uVrms.
-- Every bench here starts Φ1 from a DC reset, apart from the common-mode runs, which run 16 cycles. The architecture's section on clocked operation records that this cell's reset loop limit-cycles after a full-scale Φ1; the clocked benches that measure that are the next issue's.
+- The step, cycle and loop-gain benches still start Φ1 from a DC reset; their figures are kept beside the clocked ones. The common-mode runs start from a DC reset with a stated offset and fit from the fourth cycle on.
 
 ## R_OS with the weak CMFB
 
@@ -240,6 +271,7 @@ Made by `.venv/bin/python -m dufringsizer.ringamp --points tt_27 ss_m40 ff_125 -
     .venv/bin/python -m dufringsizer.ringamp --set c_q.w=12.86 --set c_q.l=12.86 --name cq25 --points tt_27   # a variant
     .venv/bin/python -m dufringsizer.ringamp --load 0 --name noload                    # another output load, in pF
     .venv/bin/python -m dufringsizer.ringamp --cmfb-noise                              # resistive CMFB noise (make cmfb-noise)
-    .venv/bin/python -m dufringsizer.ringamp_figure                                    # both plots (make sizing-figure)
+    .venv/bin/python -m dufringsizer.ringamp_figure                                    # the three plots (make sizing-figure)
+    .venv/bin/python -m dufringsizer.clocked --write-steps                             # the clocked step table (make clocked-steps)
 
-On one thread a step run takes 20 to 27 s, a cycle run 9 to 15 s, each common-mode run 23 to 37 s, and the reset, loop-gain and cmfb runs under 1 s each (run of 2026-12-20 above).
+On one thread a step run takes 22 to 33 s, a cycle run 10 to 16 s, each common-mode run 24 to 47 s, the clocked run of 16 cycles 28 to 43 s (1.8 to 2.7 s a cycle), its twin 27 to 42 s, each settled-start run 2.7 to 3.6 s, and the reset, loop-gain and cmfb runs under 1 s each (run of 2026-12-20 above).
