@@ -90,6 +90,8 @@ def test_clocked_figures_against_a_hand_figure():
     assert figures["samples"] == 9
     # lag one: (1e-4 -1e-4 + -1e-4 1e-4 + -3e-4 3e-4 + 3e-4 -3e-4) / (1e-8 + 1e-8 + 9e-8 + 9e-8)
     assert figures["lag1"] == pytest.approx(-20e-8 / 20e-8)
+    # each seed's mean square is one sample: 1e-8, 9e-8 and 0, mean 3.33e-8, sample std 4.93e-8 over sqrt(3)
+    assert figures["two_sigma_db"] == pytest.approx(10 * math.log10(1 + 2 * 4.9329 / 3.3333 / math.sqrt(3)), abs=1e-3)
     again = trnoise.clocked_figures(reference + errors[::-1], reference, 1.0)
     assert again["clocked_uvrms"] == figures["clocked_uvrms"] and again["two_sigma_db"] == figures["two_sigma_db"]
     assert trnoise.clocked_figures(reference + errors, reference, 1.1)["clocked_uvrms"] == \
