@@ -200,7 +200,7 @@ The low-frequency density and the formula agree. Above about 300 kHz the density
 - The loop-probe gain misses 55 dB at the four ff points: 43.8, 52.9, 54.5 and 49.3 dB at ff -40 C, 27 C, 125 C and ff, res wcs, 125 C. A shorter R_OS lifts it, at a cost in static noise that the budget cannot carry with the present capacitors (next section).
 - The quiet common mode follows no single decay at five points, so α and the steady error are not known there, and at ff, 27 C the steady error is -10.7 mV against the 10 mV bound.
 - Under full-scale steps of alternating sign the output common mode drifts at ff, -40 C and ff, 27 C (fits -49 and -58 mV) and follows no single decay at ss, -40 C and at both crossed points. The cm_error row allows 20 mV.
-- The budget's lines do not carry the correction branch yet. By hand, scaling the lines that reach the input through g at ss, 125 C by the square of g, the 1 pF a half of the branch takes the static total from 50.1 to about 54 uVrms.
+- The budget's decks now carry the correction branch. Its 1 pF a half takes the static total at ss, 125 C from 50.1 to 52.2 uVrms (about 54 by hand, scaling the lines that reach the input through g by the square of g), and with the final-approach amplifier line the budget's worst point is ss, -40 C at 115.5 uVrms, 111.8 of it the amplifier (noise budget notes).
 - The step, cycle and loop-gain benches still start Φ1 from a DC reset; their figures are kept beside the clocked ones. The common-mode runs start from a DC reset with a stated offset and fit from the fourth cycle on.
 
 ## R_OS with the weak CMFB
@@ -211,7 +211,7 @@ The low-frequency density and the formula agree. Above about 300 kHz the density
 | 44 um | 50.8 dB, ff -40 C | 2 | 2 | +2.93 / +13.57 / -9.48 / -17.03 | 5 | none | 490 | 61.4 |
 | 40 um | 54.6 dB, ff res wcs 125 C | 1 | 2 | +8.62 / +17.75 / -6.04 / -13.59 | 7 | none | 497 | 78.2 |
 
-The 48 um row is the results table. The others were made by `.venv/bin/python -m dufringsizer.ringamp --name ros44 --set r_os.l=44` and the same with `--name ros40 --set r_os.l=40` (runs of 2026-12-20, 412 and 444 s with 3 workers). The noise column is the total of the budget's static lines at its worst point with the design file's capacitors: r_os set in a copy of the design file, the schematic regenerated with `make schematic netlist`, then `.venv/bin/python -m dufringsizer.cli budget --no-write --rounds 1` (runs of 2026-12-20, about 22 s each; the design file itself was restored after).
+The 48 um row is the results table. The others were made by `.venv/bin/python -m dufringsizer.ringamp --name ros44 --set r_os.l=44` and the same with `--name ros40 --set r_os.l=40` (runs of 2026-12-20, 412 and 444 s with 3 workers). The noise column is the total of the budget's static lines at its worst point with the design file's capacitors, before the budget's decks carried the correction branch and its amplifier line became the final-approach line: r_os set in a copy of the design file, the schematic regenerated with `make schematic netlist`, then `.venv/bin/python -m dufringsizer.cli budget --no-write --rounds 1` (runs of 2026-12-20, about 22 s each; the design file itself was restored after).
 
 A shorter R_OS makes the dead zone shallower. That lifts the gain at the ff points by 5 to 15 dB from 48 to 40 um and shortens the hot creep, and lets the cold ss points ring harder. It also raises the rest current of stage 3 (0.05 to 0.15 uA at tt, 27 C), which widens the rest-point loop in reset and in Φ1, and the static lines follow: at 40 um the C_C reset sample rises from 2.1 to 7.5 times kT/C_C and the amplifier line from 22.8 to 42.4 uVrms at ss, 125 C. The budget would need a much larger C_C to carry that, so we kept 48 um and list the gain as a miss. The trade between the dead zone's depth, the gain and the sampled noise is one the sizing search must make with the budget in the loop. None of the three limit-cycles in the step bench with the weak CMFB and the branch, where 44 um did with the earlier CMFB (earlier runs below).
 
