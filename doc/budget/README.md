@@ -139,7 +139,7 @@ So the ring amplifier turns its input noise into more charge on Ci than its rest
 
 ## Seconds per run
 
-On an idle machine the three decks took 0.33 to 0.37 s (switches), 0.58 to 0.62 s (phi1) and 0.53 to 1.09 s (reset) on one thread each, and a round of nine points 10 s with 8 workers (run of 2026-12-20 in figures.md); a run from the first cut takes four or five rounds, 45 to 60 s. The kT/C check is one run of 0.35 s. The transient takes 3 to 8 s a seed on one thread, and `make budget-trnoise` (three blocks of 256 seeds and four of 128, each with its silent run) ran in about 35 minutes with 5 workers. It stays out of CI. On 2 cores the unit tests of the budget, with one budget round and two kT/C runs, add about half a minute.
+On one thread each the five decks of a point took 0.23 to 0.28 s (switches), 0.98 to 1.22 s (phi1), 1.02 to 1.59 s (reset), 2.97 to 4.38 s (the silent transient) and 1.41 to 2.68 s (the held phi1 deck), and a round of nine points 34 s with 8 workers (run of 2026-12-20 in figures.md). The kT/C check is one run of 0.35 s. The one-cycle transient takes 4 to 16 s a seed on one thread, and `make budget-trnoise` (three blocks of 256 seeds and four of 128, each with its silent run) ran in about 23 minutes with 8 workers, `make amplifier-line` (eleven points of 128 seeds) in about 51 minutes with 5 workers, and `make clocked-noise` (two points of 16 seeds, ten cycles each) in about 23 minutes with 3 workers, 10.8 to 10.9 s a cycle. None of them runs in CI. The unit tests of the budget run one budget round, two kT/C runs, three one-cycle seeds, three four-cycle clocked seeds and the budget's decks at tt, 27 C for the amplifier line's hand figure.
 
 ## Commands
 
