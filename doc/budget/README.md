@@ -139,7 +139,7 @@ So the ring amplifier turns its input noise into more charge on Ci than its rest
 
 ## Seconds per run
 
-On one thread each the five decks of a point took 0.23 to 0.28 s (switches), 0.98 to 1.22 s (phi1), 1.02 to 1.59 s (reset), 2.97 to 4.38 s (the silent transient) and 1.41 to 2.68 s (the held phi1 deck), and a round of nine points 34 s with 8 workers (run of 2026-12-20 in figures.md). The kT/C check is one run of 0.35 s. The one-cycle transient takes 4 to 16 s a seed on one thread, and `make budget-trnoise` (three blocks of 256 seeds and four of 128, each with its silent run) ran in about 23 minutes with 8 workers, `make amplifier-line` (eleven points of 128 seeds) in about 51 minutes with 5 workers, and `make clocked-noise` (two points of 16 seeds, ten cycles each) in about 23 minutes with 3 workers, 10.8 to 10.9 s a cycle. None of them runs in CI. The unit tests of the budget run one budget round, two kT/C runs, three one-cycle seeds, three four-cycle clocked seeds and the budget's decks at tt, 27 C for the amplifier line's hand figure.
+On one thread each the five decks of a point took 0.23 to 0.28 s (switches), 0.98 to 1.22 s (phi1), 1.02 to 1.59 s (reset), 2.97 to 4.38 s (the silent transient) and 1.41 to 2.68 s (the held phi1 deck), and a round of nine points 34 s with 8 workers (run of 2026-12-20 in figures.md). The kT/C check is one run of 0.35 s. The one-cycle transient takes 4 to 16 s a seed on one thread, and `make budget-trnoise` (three blocks of 256 seeds and four of 128, each with its silent run) ran in about 23 minutes with 8 workers, `make amplifier-line` (eleven points of 128 seeds) in about 51 minutes with 5 workers, and `make clocked-noise` (two points of 16 seeds, ten cycles each) in about 21 minutes with 3 workers, 10.8 to 10.9 s a cycle. None of them runs in CI. The unit tests of the budget run one budget round, two kT/C runs, three one-cycle seeds, three four-cycle clocked seeds and the budget's decks at tt, 27 C for the amplifier line's hand figure.
 
 ## Commands
 
