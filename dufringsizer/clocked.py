@@ -330,6 +330,11 @@ def run_point(folder, base_tokens, gain, ci_over_cs=1.0, steps=None):
         start, ends = charges_read(time_ns, vectors, schedule)
         runner.agree(f"{name} Ci at the end of the first phi1 (V)", figures["ci_first"], ends[0], 1e-6, 0.0)
         runner.agree(f"{name} Ci at the end of the last phi1 (V)", figures["ci_last"], ends[-1], 1e-6, 0.0)
+        core = vectors["ap"] - vectors["an"]
+        runner.agree(f"{name} core input in the DC reset (V)", figures["core_settled"],
+                     at(time_ns, core, SETTLED_NS), 1e-6, 0.0)
+        runner.agree(f"{name} core input at the end of the last reset (V)", figures["core_last"],
+                     at(time_ns, core, schedule.opens()[-1] - RESET_SAMPLE_BEFORE_NS), 1e-6, 0.0)
         read_back[name] = (time_ns, vectors, start, ends)
 
     # settled-start runs, one a cycle

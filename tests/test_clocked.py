@@ -241,7 +241,7 @@ def test_the_clocked_error_is_read_against_the_long_phase(tmp_path, error_mv):
 
 # THE RUNNER ON SYNTHETIC RUNS
 def fake_runs(memory_v=(0.0, 2e-3, -1e-3, 0.5e-3), residues_v=(3e-3, -2e-3, 1e-3), twin_error_mv=0.0,
-              main_error_mv=None):
+              main_error_mv=None, printed=None):
     """A stand-in for runner.run over the short table's clocked decks."""
     def run(folder, deck_name, names, guard_s=None, failures=None):
         schedule = clocked_waves.schedule_of(deck_name, SHORT)
@@ -256,6 +256,8 @@ def fake_runs(memory_v=(0.0, 2e-3, -1e-3, 0.5e-3), residues_v=(3e-3, -2e-3, 1e-3
             figures = clocked_waves.write(Path(folder) / name, schedule, changes, residues_v[:1], twin_error_mv)
         else:
             figures = clocked_waves.write(Path(folder) / name, schedule, charges)
+        if deck_name == "ringamp_clocked.sp":
+            figures.update(printed or {})
         return figures, 0.1
     return run
 
@@ -278,6 +280,18 @@ def test_the_runner_reads_memory_residue_and_error(tmp_path, monkeypatch):
 def test_a_twin_with_another_history_fails(tmp_path, monkeypatch):
     with pytest.raises(BenchError, match="clocked run and its twin"):
         run_short(tmp_path, monkeypatch, twin_error_mv=1.5, main_error_mv=1.0)
+
+
+@pytest.mark.parametrize("figure, value, message", [
+    ("core_last", 1e-3 + 2e-6, "core input at the end of the last reset"),
+    ("core_settled", 2e-6, "core input in the DC reset"),
+    ("ci_last", 0.0515 + 2e-6, "Ci at the end of the last phi1"),
+])
+def test_a_printed_figure_that_its_waveform_does_not_repeat_fails(tmp_path, monkeypatch, figure, value, message):
+    # the short table's last reset holds 1 mV at the core input, and its last phi1 ends at 51.5 mV of Ci
+    # (targets to 50 mV and 1.5 mV of memory); each printed figure is moved 2 uV past the 1 uV tolerance
+    with pytest.raises(BenchError, match=message):
+        run_short(tmp_path, monkeypatch, printed={figure: value})
 
 
 def test_a_settled_start_that_misses_the_first_cycle_fails(tmp_path, monkeypatch):

@@ -302,8 +302,7 @@ def run_point(point, capacitors, design, netlist_text, build):
     result["switches"] = decks["switches"]
     result["phi1"] = dict(decks["phi1"], noise=split_noise(folder / "phi1_noise.raw"))
     result["held"] = dict(decks["held"], noise=split_noise(folder / "phi1_held_noise.raw"), **approach)
-    c_q = design["correction"]["c_q"]
-    result["c_q"] = cmim_capacitance(c_q["w"], c_q["l"], point[3])
+    result["c_q"] = cmim_capacitance(float(values["@CQ_W@"]), float(values["@CQ_L@"]), point[3])
     result["reset"] = dict(decks["reset"], noise=split_noise(folder / "reset_noise.raw"))
     result["seconds"] = seconds
     return result

@@ -179,14 +179,14 @@ def line_check_png(path, out):
     pyplot.close(figure)
 
 
-def clocked_rows(osr):
+def clocked_rows():
     rows = []
     for path in sorted(benches.BUILD.glob("clocked_*.json")):
         result = json.loads(path.read_text())
         first = result["first_seed"]
         rows.append(f"| {result['point']} | {first} to {first + result['seeds'] - 1} | {result['cycles']} "
                     f"| {result['samples']} | {result['first_uvrms']:.1f} | {result['clocked_uvrms']:.1f} "
-                    f"| {result['clocked_uvrms'] / osr ** 0.5:.1f} | {result['budget_uvrms']:.1f} "
+                    f"| {result['clocked_in_band_uvrms']:.1f} | {result['budget_uvrms']:.1f} "
                     f"| {result['clocked_difference_db']:+.2f} | {result['two_sigma_db']:.2f} "
                     f"| {result['lag1']:+.2f} | {result['seconds_per_cycle']:.1f} | {made(path)} |")
     if not rows:
@@ -264,7 +264,7 @@ def write(doc=DOC):
         "",
         "## Clocked runs",
         "",
-        clocked_rows(osr),
+        clocked_rows(),
     ]
     (doc / "figures.md").write_text("\n".join(text))
     return doc / "figures.md"

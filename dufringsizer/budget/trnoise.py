@@ -442,7 +442,7 @@ def check_clocked(point_name, seeds=CLOCKED_SEEDS, workers=None, record=RECORD, 
     figures = clocked_figures([changes for changes, _ in runs[1:]], runs[0][0], c["ci"] / c["cs"])
     budget = lines.total(lines_[point_name]) * osr
     return dict(figures, point=point_name, seeds=seeds, first_seed=first_seed, cycles=cycles, kind="trrandom",
-                budget_uvrms=1e6 * math.sqrt(budget),
+                clocked_in_band_uvrms=figures["clocked_uvrms"] / math.sqrt(osr), budget_uvrms=1e6 * math.sqrt(budget),
                 clocked_difference_db=lines.compare_db(budget, (figures["clocked_uvrms"] * 1e-6) ** 2, TOLERANCE_DB)[0],
                 first_difference_db=lines.compare_db(budget, (figures["first_uvrms"] * 1e-6) ** 2, TOLERANCE_DB)[0],
                 seconds=max(seconds for _, seconds in runs),
@@ -540,7 +540,7 @@ def report_line_check(results):
 def report_clocked(result):
     print(f"clocked noise at {result['point']}: {result['seeds']} seeds from {result['first_seed']}, "
           f"cycles {CLOCKED_FROM} to {result['cycles']}, {result['samples']} samples: {result['clocked_uvrms']:.1f} "
-          f"uVrms a cycle at the input ({result['clocked_uvrms'] / math.sqrt(result['osr']):.1f} uVrms in band), "
+          f"uVrms a cycle at the input ({result['clocked_in_band_uvrms']:.1f} uVrms in band), "
           f"{result['clocked_difference_db']:+.2f} dB over the budget's {result['budget_uvrms']:.1f} uVrms a cycle, "
           f"2 sigma {result['two_sigma_db']:.2f} dB, lag-1 correlation {result['lag1']:+.2f}; first cycle "
           f"{result['first_uvrms']:.1f} uVrms ({result['first_difference_db']:+.2f} dB); per cycle "
@@ -574,11 +574,8 @@ def main(argv=None):
     for point in arguments.points:
         try:
             if arguments.clocked:
-                from dufringsizer import schematic
-                from dufringsizer.model import load_loop
                 result = check_clocked(point, arguments.seeds or CLOCKED_SEEDS, arguments.workers,
                                        first_seed=arguments.first_seed)
-                result["osr"] = load_loop(schematic.DESIGN).osr
             else:
                 result = check(point, arguments.seeds or SEEDS, arguments.workers, only=arguments.only,
                                first_seed=arguments.first_seed)

@@ -73,14 +73,14 @@ The line comes within 1.5 dB at four points (tt, 125 C, ss, -40 C, ss, 125 C, ff
 
 ## Clocked runs
 
-`make clocked-noise` (`python -m dufringsizer.budget.trnoise --clocked`, run of 2026-12-20 with 3 workers) runs the first ten cycles of the clocked sizing bench's step table (a full-scale step, the opposite one, and eight steps of the behavioural model) through benches/budget/clocked.sp: the budget's capacitors and correction branch, Ci kept from cycle to cycle, and all the budget's trrandom sources, with the switch sources stepping 1.35 ns after each 10 ns mark, after the summing nodes are released and before Φ1, and after Ci opens and before the summing nodes are held again. Each cycle's error is the change of Ci over its Φ1 against the silent run, referred to the input by Ci / Cs. The later cycles (3 to 10) make the clocked figure, and its 2 sigma counts each seed's mean square as one sample, because the cycles of one seed need not be independent. The in-band figure takes the cycles as white (variance over OSR); the lag-1 correlation of the errors is printed to show how far that holds.
+`make clocked-noise` (`python -m dufringsizer.budget.trnoise --clocked`, run of 2026-12-20 with 8 workers, which repeated an earlier run with 3 workers to the last digit) runs the first ten cycles of the clocked sizing bench's step table (a full-scale step, the opposite one, and eight steps of the behavioural model) through benches/budget/clocked.sp: the budget's capacitors and correction branch, Ci kept from cycle to cycle, and all the budget's trrandom sources, with the switch sources stepping 1.35 ns after each 10 ns mark, after the summing nodes are released and before Φ1, and after Ci opens and before the summing nodes are held again. Each cycle's error is the change of Ci over its Φ1 against the silent run, referred to the input by Ci / Cs. The later cycles (3 to 10) make the clocked figure, and its 2 sigma counts each seed's mean square as one sample, because the cycles of one seed need not be independent. The in-band figure takes the cycles as white (variance over OSR); the lag-1 correlation of the errors is printed to show how far that holds.
 
 | Point | Seeds | Later-cycle samples | First cycle, uVrms a cycle (against the budget) | Cycles 3 to 10, uVrms a cycle (against the budget) | Cycles 3 to 10, uVrms in band | Budget total, uVrms a cycle | 2 sigma (dB) | Lag-1 correlation | Seconds a cycle |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 1 to 16 | 128 | 226.0 (+1.59 dB) | 382.4 (+6.16 dB) | 95.6 | 188.2 | 1.31 | -0.19 | 10.9 |
-| ss_m40 | 1 to 16 | 128 | 500.1 (+0.69 dB) | 1813.1 (+11.88 dB) | 453.3 | 461.9 | 1.72 | +0.14 | 10.8 |
+| tt_27 | 1 to 16 | 128 | 226.0 (+1.59 dB) | 382.4 (+6.16 dB) | 95.6 | 188.2 | 1.31 | -0.19 | 14.0 |
+| ss_m40 | 1 to 16 | 128 | 500.1 (+0.69 dB) | 1813.1 (+11.88 dB) | 453.3 | 461.9 | 1.72 | +0.14 | 11.5 |
 
-The first cycle starts from a DC reset, as the budget's one-cycle check does, and reads 1.6 dB (tt, 27 C) and 0.7 dB (ss, -40 C) over the budget's total with the final-approach line. The later cycles read 6.2 and 11.9 dB over it: 95.6 uVrms in band at tt, 27 C and 453 uVrms at ss, -40 C, against the 60 uVrms row. Per cycle the rms is 226, 660, 254, 428, 227, 524, 428, 516, 267, 274 uVrms at tt, 27 C and 500, 480, 1076, 1299, 1196, 2163, 815, 3435, 1726, 1378 uVrms at ss, -40 C. The second cycle, the opposite full-scale step after the first, reads 660 uVrms at tt, 27 C. The reset of the committed cell limit-cycles after a full-scale Φ1 at both points (ring-amplifier sizing notes), so each cycle's noise and the ring it starts from carry into the next. A clocked run takes 10.8 to 10.9 s a cycle on one thread with the 25 ps core source, against 2.0 to 2.5 s a cycle for the noiseless sizing bench.
+The first cycle starts from a DC reset, as the budget's one-cycle check does, and reads 1.6 dB (tt, 27 C) and 0.7 dB (ss, -40 C) over the budget's total with the final-approach line. The later cycles read 6.2 and 11.9 dB over it: 95.6 uVrms in band at tt, 27 C and 453 uVrms at ss, -40 C, against the 60 uVrms row. Per cycle the rms is 226, 660, 254, 428, 227, 524, 428, 516, 267, 274 uVrms at tt, 27 C and 500, 480, 1076, 1299, 1196, 2163, 815, 3435, 1726, 1378 uVrms at ss, -40 C. The second cycle, the opposite full-scale step after the first, reads 660 uVrms at tt, 27 C. The reset of the committed cell limit-cycles after a full-scale Φ1 at both points (ring-amplifier sizing notes), so each cycle's noise and the ring it starts from carry into the next. A clocked run took 10.8 to 10.9 s a cycle on one thread with the 25 ps core source and 3 runs side by side, and 11.5 to 14.0 s with 8 side by side on a busier machine, against 1.8 to 2.7 s a cycle for the noiseless sizing bench.
 
 ## Prediction check, kT/C line
 
@@ -139,7 +139,7 @@ So the ring amplifier turns its input noise into more charge on Ci than its rest
 
 ## Seconds per run
 
-On one thread each the five decks of a point took 0.23 to 0.28 s (switches), 0.98 to 1.22 s (phi1), 1.02 to 1.59 s (reset), 2.97 to 4.38 s (the silent transient) and 1.41 to 2.68 s (the held phi1 deck), and a round of nine points 34 s with 8 workers (run of 2026-12-20 in figures.md). The kT/C check is one run of 0.35 s. The one-cycle transient takes 4 to 16 s a seed on one thread, and `make budget-trnoise` (three blocks of 256 seeds and four of 128, each with its silent run) ran in about 23 minutes with 8 workers, `make amplifier-line` (eleven points of 128 seeds) in about 51 minutes with 5 workers, and `make clocked-noise` (two points of 16 seeds, ten cycles each) in about 21 minutes with 3 workers, 10.8 to 10.9 s a cycle. None of them runs in CI. The unit tests of the budget run one budget round, two kT/C runs, three one-cycle seeds, three four-cycle clocked seeds and the budget's decks at tt, 27 C for the amplifier line's hand figure.
+On one thread each the five decks of a point took 0.23 to 0.28 s (switches), 0.98 to 1.22 s (phi1), 1.02 to 1.59 s (reset), 2.97 to 4.38 s (the silent transient) and 1.41 to 2.68 s (the held phi1 deck), and a round of nine points 34 s with 8 workers (run of 2026-12-20 in figures.md). The kT/C check is one run of 0.35 s. The one-cycle transient takes 4 to 16 s a seed on one thread, and `make budget-trnoise` (three blocks of 256 seeds and four of 128, each with its silent run) ran in about 23 minutes with 8 workers, `make amplifier-line` (eleven points of 128 seeds) in about 51 minutes with 5 workers, and `make clocked-noise` (two points of 16 seeds, ten cycles each) in about 21 minutes with 3 workers (10.8 to 10.9 s a cycle) and about 9 minutes with 8. None of them runs in CI. The unit tests of the budget run one budget round, two kT/C runs, three one-cycle seeds, three four-cycle clocked seeds and the budget's decks at tt, 27 C for the amplifier line's hand figure.
 
 ## Commands
 
