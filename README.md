@@ -51,4 +51,4 @@ The specification is locked in signoff/integrator1.limits.toml, which signoff/in
 - `make budget` runs five decks at each of the nine points for each set of capacitors it tries: the switch, phi1 and reset decks, a noiseless one-cycle transient that finds where stage 3 stands on the final approach, and the phi1 deck again with stage 3 held there (0.3 to 4.4 s a deck on one thread, about 46 s a round with 3 workers). It stops after one round when the design file's sizes still meet the target, or when the search finds no set that would. `make ktc-check` is the prediction check's kT/C line, which the ktc_factor fault must fail. `make budget-trnoise`, `make amplifier-line` (the amplifier line against 128 seeded one-cycle transients at each of the eleven sizing points), `make clocked-noise` (16 seeds of ten clocked cycles at tt, 27 C and at the worst noise point) and `make budget-report` regenerate the transient comparisons and doc/budget/figures.md; they are not part of CI.
 - `make model-benchmark` measured 2.8 to 3.5 M samples/s over five runs for 2^16 samples on one thread of the 2.0 GHz Xeon of the development machine. The kernel is compiled by numba.
 - `make sizing` reruns the ring-amplifier sizing benches at the eleven points of doc/ringamp_sizing.md: the reset point, the step, three cycles, the loop-probe gain at two rest points, the common-mode deck twice and the clocked bench (16 cycles of a fixed step table, a twin with a stretched Φ1 and reset, and a settled-start run for each cycle), about 15 minutes with 3 workers. `make clocked-steps` writes the step table from the behavioural model. A point that fails is listed in the table with its reason while the other points go on, and the run then exits with an error. `make cmfb-noise` compares the resistive CMFB's .noise with its formula at tt, 27 C. `make schematic` writes the sizes of design/integrator1.toml into xschem/ringamp.sch. `make netlist`, `make sizing` and `make budget` refuse a schematic that disagrees with the design file, in any instance attribute or, once xschem has netlisted it, in any connection, parameter or instance.
-- CI (.ci/run) installs the virtual environment, builds every view, runs `make test`, then runs `signoff run signoff/integrator1.toml` whole and fails unless the verdict is PASS or OPEN. A run of .ci/run on a clean clone with an empty HOME took 325 s on the 8-core development machine after the clocked benches and the final-approach line were added (168 s before them), of which the tests took 273 s (674 tests). The slowest tests run ngspice: the clocked sizing bench at tt, 27 C on a four-cycle table (56 s), three clocked noise runs of four cycles for the replay test (46 s, side by side), one budget round of nine points with its transient and held decks (38 s), the quiet common-mode deck (36 s), the budget's decks at tt, 27 C for the amplifier line's hand figure (12 s) and the release-capacitance check (12 s), on an otherwise idle machine. signoff took about 19 s (DRC 10 s, the ktc_factor fault 4 s), and the package installation (numba, sympy and matplotlib among them) most of the rest.
+- CI (.ci/run) installs the virtual environment, builds every view, runs `make test`, then runs `signoff run signoff/integrator1.toml` whole and fails unless the verdict is PASS or OPEN. A run of .ci/run on a clean clone with an empty HOME took 316 s on the 8-core development machine after the clocked benches and the final-approach line were added (168 s before them), of which the tests took 262 s (677 tests). The slowest tests run ngspice: the clocked sizing bench at tt, 27 C on a four-cycle table (56 s), three clocked noise runs of four cycles for the replay test (46 s, side by side), one budget round of nine points with its transient and held decks (38 s), the quiet common-mode deck (36 s), the budget's decks at tt, 27 C for the amplifier line's hand figure (12 s) and the release-capacitance check (12 s), on an otherwise idle machine. signoff took about 19 s (DRC 10 s, the ktc_factor fault 4 s), and the package installation (numba, sympy and matplotlib among them) most of the rest.
