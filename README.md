@@ -1,6 +1,6 @@
 # dufringsizer
 
-dufringsizer sizes low-noise switched-capacitor delta-sigma loops built on ring amplifiers and proves each sized block on IHP SG13G2 at 1.2 V. The first product is the first integrator of a third-order noise-coupled feed-forward modulator with a passive-adder QNS SAR quantizer (Pan and San, A Noise Coupled ΔΣ AD Modulator Using Passive Adder Embedded Noise Shaping SAR Quantizer, §2 and §3).
+dufringsizer sizes low-noise switched-capacitor delta-sigma loops built on ring amplifiers and proves each sized block on IHP SG13G2 at 1.2 V. Each block is sized and simulated at 1.2 V only, and no supply tolerance is claimed. At 1.08 V, ss, -40 C the ring amplifier's amplify loop limit-cycles after a full-scale step. The first product is the first integrator of a third-order noise-coupled feed-forward modulator with a passive-adder QNS SAR quantizer (Pan and San, A Noise Coupled ΔΣ AD Modulator Using Passive Adder Embedded Noise Shaping SAR Quantizer, §2 and §3).
 
 The tool's first step is a phase-level behavioural model of that loop, dufringsizer.model, which settles the loop coefficients and the largest amplify-phase step that the first integrator must settle. Its notes are in doc/model/.
 
