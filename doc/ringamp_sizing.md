@@ -55,7 +55,7 @@ Each half holds its own summing node, so the output common mode integrates every
 
   α = (2 c_q + T1 / (R_S + R_F)) / (Ci + 2 c_q + T1 / (R_S + R_F)) = 0.200 at 2 c_q = 1 pF and Ci = 4 pF,
 
-  and a stated disturbance q a cycle (4 fC, a 1 mV reference common-mode error on 31 Cu) moves the common mode by d = q / (Ci + 2 c_q) a cycle, so the steady error d / α is about q / 2c_q, 4 mV for 4 fC. The inputs must carry vcm as their common mode. An input common-mode offset ΔV is a common-mode charge Cs ΔV a cycle, which the branch leaves as an output common-mode error of Cs ΔV / (2 c_q), 3.45 ΔV with the design file's capacitors (Cs = 3.451 pF, c_q = 0.5 pF), so the 20 mV of the cm_error row can hold only for an input common mode within 5.8 mV of vcm. The sizing bound is α ≥ 0.1 at every point with a steady error of at most 10 mV (architecture, first integrator; design review C3 and its amendment).
+  and a stated disturbance q a cycle (4 fC, a 1 mV reference common-mode error on 31 Cu) moves the common mode by d = q / (Ci + 2 c_q) a cycle, so the steady error d / α is about q / 2c_q, 4 mV for 4 fC. The inputs must carry vcm as their common mode. An input common-mode offset ΔV is such a disturbance, q = Cs ΔV a cycle, which the branch leaves as an output common-mode error q / 2c_q = 3.45 ΔV with the design file's capacitors (Cs = 3.451 pF, c_q = 0.5 pF), so the 20 mV of the cm_error row can hold only for an input common mode within 5.8 mV of vcm. The sizing bound is α ≥ 0.1 at every point with a steady error of at most 10 mV (architecture, first integrator; design review C3 and its amendment).
 
 The extra capacitance on the summing node lowers the feedback factor of Φ1 from 4 / 12.3 to 4 / 13.3 in the bench network, and the driven plates load the outputs in Φ1. c_q was chosen from four sizes at three points:
 
