@@ -98,7 +98,7 @@ clocked-noise: netlist
 budget-report: venv
 	$(PYTHON) -m dufringsizer.budget.figures
 
-test: venv
+test: netlist
 	$(PYTHON) -m pytest -q
 
 clean:

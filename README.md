@@ -15,7 +15,7 @@ Two commands on a fresh machine. Each installs its Python packages into a local 
 | Command | What it does |
 |---|---|
 | `make` | builds every netlist and layout from source and runs `signoff run signoff/integrator1.toml` |
-| `make test` | runs the tests (pytest) |
+| `make test` | writes the netlist that several tests simulate and runs the tests (pytest) |
 | `make model` | runs the behavioural loop at its defaults (`dufringsizer model`, OSR 16, -4.32 dBFS) and prints the SNDR |
 | `make budget` | runs the noise budget (`dufringsizer budget`), prints its table and writes the capacitor sizes into design/integrator1.toml |
 | `make sizing` | runs the ring-amplifier sizing benches at the eleven sizing points, clocked operation among them, and prints their tables |
